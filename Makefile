@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/ponsig.toml
 
-.PHONY: setup run test pytest signoff sim clean
+.PHONY: setup run test pytest signoff sim tolerance mismatch crossings clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -36,6 +36,26 @@ pytest:
 
 sim:
 	signoff sim $(MAIN) $(BENCH) --corner $(or $(CORNER),tt)
+
+# ----------------------------------------------------------------------------
+# Studies outside CI, recorded in doc/design_notes.rst
+# ----------------------------------------------------------------------------
+JOBS      ?= 3
+CROSSINGS := ff_low_hot,ss_low_hot_high,ss_low_cold_low,ff_high_cold_high
+SHORTEST  := ota_ac cmfb_loop clkgen_tran comparator_tran bootswitch_tran \
+             junction supply startup
+
+tolerance:
+	signoff sim $(MAIN) tolerance --corner tt --at rtol=1e-3,1e-4,1e-5 \
+	    -j $(JOBS) --out build/tolerance
+
+mismatch:
+	signoff sim $(MAIN) ota_ac psrr --corner tt --samples 30 -j $(JOBS) \
+	    --out build/mismatch
+
+crossings:
+	signoff sim studies/crossings.toml $(SHORTEST) --corner $(CROSSINGS) \
+	    --samples 0 -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build

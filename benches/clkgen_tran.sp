@@ -1,18 +1,18 @@
-clkgen_tran: non-overlap, delayed-phase lag and supply of the clock generator
+clkgen_tran: non-overlap, delayed-phase lag, chopper clock, start-up and supply of the clock generator
 * ============================================================================
 * clkgen_tran.sp    Clock generator timing and supply testbench
 * ============================================================================
 
-* supply and 16 kHz clock through 1 kOhm
+* ----------------------------------------------------------------------------
+* Steady supply
+* ----------------------------------------------------------------------------
 vddd   vddd  0    {vdd}
 vssd   vssd  0    0
 vclk   clks  0    pulse(0 {vdd} 10u 20n 20n 31.23u 62.5u)
 rclk   clks  clk  1k
 
-* generator under test
-xgen  clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db latch vddd vssd  clkgen
+xgen  clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db latch chop chopb vddd vssd  clkgen
 
-* modulator loads
 cph1    ph1    0  100f
 cph1b   ph1b   0  100f
 cph2    ph2    0  100f
@@ -22,15 +22,45 @@ cph1db  ph1db  0  150f
 cph2d   ph2d   0  150f
 cph2db  ph2db  0  150f
 clatch  latch  0  20f
+cchop   chop   0  20f
+cchopb  chopb  0  20f
+
+* ----------------------------------------------------------------------------
+* Supply ramp
+* ----------------------------------------------------------------------------
+* A second generator powers up from 0 V in 100 us with the clock running. Its
+* clock swing follows the ramp, as the clock driver shares the supply.
+vddr   vddr  0    pwl(0 0 100u {vdd})
+bclkr  clkrs 0    v = v(clks)*v(vddr)/{vdd}
+rclkr  clkrs clkr 1k
+
+xramp  clkr rph1 rph1b rph1d rph1db rph2 rph2b rph2d rph2db rlatch rchop rchopb vddr vssd  clkgen
+
+crph1    rph1    0  100f
+crph1b   rph1b   0  100f
+crph2    rph2    0  100f
+crph2b   rph2b   0  100f
+crph1d   rph1d   0  150f
+crph1db  rph1db  0  150f
+crph2d   rph2d   0  150f
+crph2db  rph2db  0  150f
+crlatch  rlatch  0  20f
+crchop   rchop   0  20f
+crchopb  rchopb  0  20f
 
 .control
 set num_threads=1
-save vddd clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db latch i(vddd)
-tran 1n 200u 0 10n
+save vddd clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db latch chop chopb i(vddd) rchop rchopb
+tran 1n 400u 0 10n
 
 let vdd = v(vddd)[0]
 let lo = 0.1*vdd
 let mid = 0.5*vdd
+let hi = 0.9*vdd
+
+* ============================================================================
+* Two-phase clock
+* ============================================================================
 
 * gaps at 10 % of vdd: ph1 family to ph2 family after clk falls, and back
 meas tran t1d_off when v(ph1d)=lo fall=2
@@ -72,6 +102,122 @@ let skew1d = (ph1db_rise - ph1d_fall)*1e9
 meas tran iavg avg i(vddd) from=72.5u to=197.5u
 let idd = -iavg*1e9
 
+* ============================================================================
+* Chopper clock
+* ============================================================================
+
+* swaps after the clk edges at 135 us and 197.5 us, one in each direction
+let chop_gap = 1
+let chop_after = 1
+let chop_before = 1
+let swap = 0
+while swap lt 2
+  let from = 134e-6 + swap*62.5e-6
+
+  * falling one below 10 %, rising one above 10 %
+  meas tran chop_lo   when v(chop)=lo  fall=1 td=$&from
+  meas tran chopb_lo  when v(chopb)=lo fall=1 td=$&from
+  meas tran chop_on   when v(chop)=lo  rise=1 td=$&from
+  meas tran chopb_on  when v(chopb)=lo rise=1 td=$&from
+  let off = chop_lo
+  if chopb_lo lt off
+    let off = chopb_lo
+  end
+  let on = chop_on
+  if chopb_on lt on
+    let on = chopb_on
+  end
+  let gap = (on - off)*1e9
+
+  * swap from the falling one leaving 90 % to the rising one reaching it
+  meas tran chop_start  when v(chop)=hi  fall=1 td=$&from
+  meas tran chopb_start when v(chopb)=hi fall=1 td=$&from
+  meas tran chop_end    when v(chop)=hi  rise=1 td=$&from
+  meas tran chopb_end   when v(chopb)=hi rise=1 td=$&from
+  let start = chop_start
+  if chopb_start lt start
+    let start = chopb_start
+  end
+  let finish = chop_end
+  if chopb_end lt finish
+    let finish = chopb_end
+  end
+
+  * ph2d off before the swap, ph1d still high after it
+  meas tran ph2d_off   when v(ph2d)=lo fall=1 td=$&from
+  meas tran ph1d_leave when v(ph1d)=hi fall=1 td=$&from
+  let after = (start - ph2d_off)*1e9
+  let before = (ph1d_leave - finish)*1e6
+
+  if swap eq 0 or gap lt chop_gap
+    let chop_gap = gap
+  end
+  if swap eq 0 or after lt chop_after
+    let chop_after = after
+  end
+  if swap eq 0 or before lt chop_before
+    let chop_before = before
+  end
+  let swap = swap + 1
+end
+
+* one mid-rail crossing of chop and of chopb for every rising clk edge
+let clk_high = v(clk) gt mid
+let chop_high = v(chop) gt mid
+let chopb_high = v(chopb) gt mid
+let points = length(clk_high)
+let clk_step = clk_high[1,points-1] - clk_high[0,points-2]
+let chop_step = chop_high[1,points-1] - chop_high[0,points-2]
+let chopb_step = chopb_high[1,points-1] - chopb_high[0,points-2]
+let clk_edges = (mean(clk_step) + mean(abs(clk_step)))*(points-1)/2
+let chop_edges = mean(abs(chop_step))*(points-1)
+let chopb_edges = mean(abs(chopb_step))*(points-1)
+let chop_period_ok = 1
+if abs(chop_edges - clk_edges) gt 0.5 or abs(chopb_edges - clk_edges) gt 0.5
+  let chop_period_ok = 0
+end
+
+* state late in every ph2, at the rails and opposite to the one before
+let chop_startup_ok = 1
+let last = -1
+let rlast = -1
+let period = 0
+while period lt 7
+  let at = 5e-6 + period*62.5e-6
+  meas tran chop_at   find v(chop)   at=$&at
+  meas tran chopb_at  find v(chopb)  at=$&at
+  meas tran rchop_at  find v(rchop)  at=$&at
+  meas tran rchopb_at find v(rchopb) at=$&at
+
+  let state = -1
+  if chop_at gt hi and chopb_at lt lo
+    let state = 1
+  end
+  if chop_at lt lo and chopb_at gt hi
+    let state = 0
+  end
+  if state eq -1 or state eq last
+    let chop_period_ok = 0
+  end
+  let last = state
+
+  * ramped generator, from the first period after the ramp
+  if period ge 2
+    let rstate = -1
+    if rchop_at gt hi and rchopb_at lt lo
+      let rstate = 1
+    end
+    if rchop_at lt lo and rchopb_at gt hi
+      let rstate = 0
+    end
+    if rstate eq -1 or rstate eq rlast
+      let chop_startup_ok = 0
+    end
+    let rlast = rstate
+  end
+  let period = period + 1
+end
+
 echo "nonoverlap_ns = $&nonoverlap"
 echo "gap_ph1d_to_ph2_ns = $&gap_a"
 echo "gap_ph2d_to_ph1_ns = $&gap_b"
@@ -82,5 +228,10 @@ echo "latch_before_ph1_ns = $&latch_lead"
 echo "skew_ph1_ns = $&skew1"
 echo "skew_ph1d_ns = $&skew1d"
 echo "idd_na = $&idd"
+echo "chop_gap_ns = $&chop_gap"
+echo "chop_after_ph2d_ns = $&chop_after"
+echo "chop_before_ph1d_us = $&chop_before"
+echo "chop_period_ok = $&chop_period_ok"
+echo "chop_startup_ok = $&chop_startup_ok"
 .endc
 .end

@@ -23,7 +23,8 @@ rbias  bsrc  ibias 100meg
 xbias  ibias pb pc nb nc vcmi vdda 0 bias
 vclk   ck    0     pulse(0 {vdd} 0 20n 20n {period / 2 - 20n} {period})
 rclk   ck    clk   1k
-xclk   clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db latch vddd 0 clkgen
+xclk   clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db latch chop chopb vddd 0
++      clkgen
 
 * ----------------------------------------------------------------------------
 * Full-scale input against the opposite reference
@@ -45,7 +46,8 @@ rbitb  bbs   bitb  1k
 * Integrator with its next-stage load
 * ----------------------------------------------------------------------------
 xint   inp inn vrefp vrefn vcm vcmi y1p y1n y2p y2n bit bitb pb pc nb nc
-+      ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vddt vdda vddd 0 0 integrator1
++      ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db chop chopb vddt vdda vddd 0 0
++      integrator1
 vy2p   y2p   0     0.5
 vy2n   y2n   0     0.5
 * Cs2 and the summer's y1 caps
@@ -65,12 +67,13 @@ lpon   pon   vcm   1e9
 
 .control
 set num_threads=1
-save xint.xota.tail xint.vg_a xint.vg_b vtail#branch vcmi pw xprobe.tail vpw#branch vprt#branch
+* The wells are the OTA inputs behind the input chopper.
+save xint.xota.tail xint.ota_inp xint.ota_inn vtail#branch vcmi pw xprobe.tail vpw#branch vprt#branch
 
 * Kick transient, clocks 0 to 4, the kick in the fourth ph2
 tran 10n 312.5u 0 50n
-let fwd_a = v(xint.xota.tail) - v(xint.vg_a)
-let fwd_b = v(xint.xota.tail) - v(xint.vg_b)
+let fwd_a = v(xint.xota.tail) - v(xint.ota_inp)
+let fwd_b = v(xint.xota.tail) - v(xint.ota_inn)
 meas tran vf_a max fwd_a from=218.75u to=281.25u
 meas tran vf_b max fwd_b from=218.75u to=281.25u
 meas tran itail avg vtail#branch from=187.5u to=312.5u

@@ -42,23 +42,25 @@ cdout  dout  0     100f
 .control
 set num_threads=1
 
-* Every whole-modulator deck runs at reltol = 1e-4, tighter than the default,
-* for the integrators' charge over long records.
-option reltol=1e-4
+* Every whole-modulator deck runs at the default reltol of 1e-3, because the
+* tolerance study fitted the same loop residual at 1e-3, 1e-4 and 1e-5.
+option reltol=1e-3
 set wr_singlescale
 set wr_vecnames
-save dout inp inn vrefp vrefn
+save dout inp inn vrefp vrefn clk xmod.ph2d
 
 * 64 settling clocks, then 256 counted, each bit read 1 us before the next
-* rising CLK edge by the post script
+* rising CLK edge by the post script. The raw time points are written,
+* because the decision window is checked against edges that a 1 us grid
+* would blur.
 tran 1u 20.016m 0 1u
-linearize
-wrdata dc_pos.txt v(dout) v(inp) v(inn) v(vrefp) v(vrefn)
+let ph2d = v(xmod.ph2d)
+wrdata dc_pos.txt v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(clk) ph2d
 
 alter vinp dc = 0.375
 alter vinn dc = 0.625
 tran 1u 20.016m 0 1u
-linearize
-wrdata dc_neg.txt v(dout) v(inp) v(inn) v(vrefp) v(vrefn)
+let ph2d = v(xmod.ph2d)
+wrdata dc_neg.txt v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(clk) ph2d
 .endc
 .end

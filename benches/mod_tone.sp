@@ -41,14 +41,14 @@ cdout  dout  0     100f
 .control
 set num_threads=1
 
-* Every whole-modulator deck runs at reltol = 1e-4, tighter than the default,
-* for the integrators' charge over long records.
-option reltol=1e-4
-save dout inp inn vrefp vrefn
+* Every whole-modulator deck runs at the default reltol of 1e-3, because the
+* tolerance study fitted the same loop residual at 1e-3, 1e-4 and 1e-5.
+option reltol=1e-3
+save dout inp inn vrefp vrefn clk xmod.ph2d
 tran 1u 68.016m 0 1u
-linearize
+let ph2d = v(xmod.ph2d)
 set wr_singlescale
 set wr_vecnames
-wrdata dout.txt v(dout) v(inp) v(inn) v(vrefp) v(vrefn)
+wrdata dout.txt v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(clk) ph2d
 .endc
 .end

@@ -64,11 +64,15 @@ iinj1p  0     x1p   dc 0 ac 0
 iinj1n  0     x1n   dc 0 ac 0 180
 
 * DC point holders (bench only)
-* The inductors set the floating virtual grounds to VCMI and close the
-* common-mode loop at DC the way the switched-capacitor CMFB does on
-* average. From 0.1 Hz up they are open.
-lvg1p   y1p   vcmi  1e15
-lvg1n   y1n   vcmi  1e15
+* The inductors close both loops at DC and are open from 0.1 Hz up. Each
+* output difference is fed back to the opposite input around VCMI, so the
+* inputs keep their real common mode and a mismatched OTA settles at its
+* offset instead of railing. The common-mode loop stands in for the
+* switched-capacitor CMFB on average.
+bvg1p   vgd1p 0     v = v(vcmi) + 0.5*(v(o1n) - v(o1p))
+bvg1n   vgd1n 0     v = v(vcmi) + 0.5*(v(o1p) - v(o1n))
+lvg1p   vgd1p y1p   1e15
+lvg1n   vgd1n y1n   1e15
 bcm1    cmd1  0     v = v(nb) + 0.5*(v(o1p) + v(o1n)) - v(vcm)
 lcm1    cmd1  cmc1  1e15
 
@@ -97,8 +101,10 @@ iinj2p  0     x2p   dc 0 ac 0
 iinj2n  0     x2n   dc 0 ac 0 180
 
 * DC point holders (bench only)
-lvg2p   y2p   vcmi  1e15
-lvg2n   y2n   vcmi  1e15
+bvg2p   vgd2p 0     v = v(vcmi) + 0.5*(v(o2n) - v(o2p))
+bvg2n   vgd2n 0     v = v(vcmi) + 0.5*(v(o2p) - v(o2n))
+lvg2p   vgd2p y2p   1e15
+lvg2n   vgd2n y2n   1e15
 bcm2    cmd2  0     v = v(nb) + 0.5*(v(o2p) + v(o2n)) - v(vcm)
 lcm2    cmd2  cmc2  1e15
 
@@ -123,6 +129,20 @@ echo "itail_na = $&itail"
 echo "iota_na = $&iota"
 echo "ibias_cell_na = $&ibias_cell"
 echo "vocm1 = $&vcm_out1"
+
+* Raw input-referred offset
+* Read at the pins with the differential loop closed, so each figure is the
+* input that holds the outputs together (to within 1/A).
+let off1 = 1e3*(v(x1p) - v(x1n))
+let off2 = 1e3*(v(x2p) - v(x2n))
+let offset_mv = max(abs(off1), abs(off2))
+let vod1 = 1e3*(v(o1p) - v(o1n))
+let vod2 = 1e3*(v(o2p) - v(o2n))
+echo "offset_mv = $&offset_mv"
+echo "offset_int1_mv = $&off1"
+echo "offset_int2_mv = $&off2"
+echo "vod_int1_mv = $&vod1"
+echo "vod_int2_mv = $&vod2"
 
 * Voltage injection
 alter @vinj1p[acmag] = 0.5
@@ -168,8 +188,15 @@ let adb2 = db(ac1.a2)
 
 meas ac gain1 find adb1 at=0.1
 meas ac gain2 find adb2 at=0.1
-meas ac ugf1 when amag1=1 fall=1
-meas ac ugf2 when amag2=1 fall=1
+* OTA bandwidth as gain times the -3 dB frequency. Capacitive feedthrough
+* from the large input wells floors the second OTA's ratio above one, so a
+* unity crossing may not exist.
+let a3db1 = gain1 - 3
+let a3db2 = gain2 - 3
+meas ac f3db1 when adb1=$&a3db1 fall=1
+meas ac f3db2 when adb2=$&a3db2 fall=1
+let ugf1 = f3db1*10^(gain1/20)
+let ugf2 = f3db2*10^(gain2/20)
 meas ac lugf1 when tmag1=1 fall=1
 meas ac lugf2 when tmag2=1 fall=1
 meas ac lph1 find tph1 at=$&lugf1

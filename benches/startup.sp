@@ -37,9 +37,9 @@ cdout  dout  0     100f
 .control
 set num_threads=1
 
-* Every whole-modulator deck runs at reltol = 1e-4, tighter than the default,
-* for the integrators' charge over long records.
-option reltol=1e-4
+* Every whole-modulator deck runs at the default reltol of 1e-3, because the
+* tolerance study fitted the same loop residual at 1e-3, 1e-4 and 1e-5.
+option reltol=1e-3
 save dout xmod.y1p xmod.y1n xmod.y2p xmod.y2n
 tran 1u 4m 0 1u uic
 

@@ -36,9 +36,9 @@ cdout  dout  0     100f
 .control
 set num_threads=1
 
-* Every whole-modulator deck runs at reltol = 1e-4, tighter than the default,
-* for the integrators' charge over long records.
-option reltol=1e-4
+* Every whole-modulator deck runs at the default reltol of 1e-3, because the
+* tolerance study fitted the same loop residual at 1e-3, 1e-4 and 1e-5.
+option reltol=1e-3
 save vdda#branch vddd#branch vbsrc#branch vrefp#branch vrefn#branch vcm#branch
 
 * 16 clocks to settle, current averaged over the next 32

@@ -28,10 +28,28 @@ xmr  y    vss  mid  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l={lr}  as=0.12  ad=0.
 xmn  y    a    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
 .ends clkgen_slowrise
 
+* Clocked inverter, driving y only while en is high
+.subckt clkgen_tinv a y en enb vdd vss
+xmpa  up  a    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xmpe  y   enb  up   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xmne  y   en   dn   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xmna  dn  a    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+.ends clkgen_tinv
+
+* NOR whose rising edge is slow, with the same delay resistor as clkgen_slowrise
+.subckt clkgen_slownor a b y vdd vss lr=15
+xmpa  upa  a    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xmpb  upb  b    upa  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xmr   y    vss  upb  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l={lr}  as=0.12  ad=0.12  ps=1.42  pd=1.42  $ delay resistor
+xmna  y    a    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xmnb  y    b    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+.ends clkgen_slownor
+
 * ----------------------------------------------------------------------------
 * Generator
 * ----------------------------------------------------------------------------
-.subckt clkgen clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db latch vddd vssd
+.subckt clkgen clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db latch chop chopb vddd
++ vssd
 
 * input buffer
 xclk1  clk    clkb   vddd vssd  clkgen_inv
@@ -71,6 +89,25 @@ xo2db  k2     ph2db  vddd vssd  clkgen_inv  wn=1 wp=2
 xl0    s2n    l0     vddd vssd  clkgen_slowrise  lr=2
 xl1    l0     l1     vddd vssd  clkgen_inv
 xl2    l1     latch  vddd vssd  clkgen_inv  wn=0.42 wp=0.84
+
+* chopper divider, master open in ph2, slave open in ph1
+* The latches are clocked by the non-overlapping phases, so the toggle loop
+* cannot race, and chop swaps early in ph1 while both integrators hold.
+xdm    stateb  master   ph2   ph2b  vddd vssd  clkgen_tinv
+xdmi   master  masterb  vddd  vssd  clkgen_inv
+xdmk   masterb master   ph2b  ph2   vddd vssd  clkgen_tinv
+xds    master  state    ph1   ph1b  vddd vssd  clkgen_tinv
+xdsi   state   stateb   vddd  vssd  clkgen_inv  wn=0.42 wp=1.68  $ skewed, sets the state out of a metastable start
+xdsk   stateb  state    ph1b  ph1   vddd vssd  clkgen_tinv
+
+* chop and chopb, each held off until the other has fallen
+* The slow NOR sets the break-before-make gap, about as long as the ph1/ph2 gap.
+xca    stateb  chopb    chopn   vddd vssd  clkgen_slownor  lr=15
+xcb    chopn   chopm    vddd    vssd  clkgen_inv
+xco    chopm   chop     vddd    vssd  clkgen_inv  $ minimum, 20 fF of chopper gates and wire
+xcba   state   chop     chopbn  vddd vssd  clkgen_slownor  lr=15
+xcbb   chopbn  chopbm   vddd    vssd  clkgen_inv
+xcbo   chopbm  chopb    vddd    vssd  clkgen_inv  $ minimum, 20 fF of chopper gates and wire
 
 * estimated wire load
 cw1     ph1d   vssd   5.4f

@@ -7,6 +7,8 @@ Ponsig design review findings
 
 The plan was reviewed before design work by reviewers who had no part in it,
 and a second set of cases (S1 to S3) was later raised against the same plan.
+The change to chopped integrators was reviewed again in the same way (C1 to
+C5).
 Each case was worked from the plan's numbers, and R1 and R4 were also checked
 against a run of the ideal difference equations. No limit was eased to close
 any of them. The table gives each failing case, its severity, the fix, and
@@ -29,10 +31,12 @@ the test or run that covers it.
      - The figure is an AC run of the first integrator closed around Ci1 in
        its integrate phase, 20 log of H_ref over H_vdd at 250 Hz, with
        bench-only 1e9 H inductors holding the DC point.
-     - ``psrr`` bench at three corners with three mismatch samples each, and
-       the ``psrr.py`` tests. The row is still missed (32.2 dB worst) and
-       stays in signoff/pending. The conversion-level PSRR (residual fit) is
-       not built yet and is listed there too.
+     - Superseded by the chopped integrators (C2 to C4). The ``psrr`` row is
+       now read from a transient record of both chopped integrators with
+       forced bits, which carries no quantization noise, and the AC run is
+       kept as the printed ``psrr_unchopped`` figure. The ``psrr.py`` and
+       ``psrr_ac.py`` tests cover the scripts. The row is still missed and
+       stays in signoff/pending.
    * - R2
      - VCM +/- 0.25 V per pin is full scale, not half scale, so the DC runs
        would compare overloaded loops.
@@ -103,11 +107,9 @@ the test or run that covers it.
        directly to the DC mean, and the sink mismatch is multiplied by about
        6 through the body transconductance.
      - Medium
-     - None yet. The case is held by a mismatch run of the DC bench, and
-       chopping or auto-zero of the first OTA is planned.
+     - Both OTAs are chopped at fs/2.
      - ``dc_mean_mismatch`` row, ``mod_dc`` at tt with three mismatch
-       samples. It reads 3.9 to 7.0 % and stays in signoff/pending until the
-       first OTA is chopped or auto-zeroed.
+       samples. It read 3.9 to 7.0 % unchopped and reads 0.78 % chopped.
    * - S3
      - The CMFB loop sees a threefold lighter load on the second integrator,
        so a margin measured on the first one can hide a 51 degree loop.
@@ -116,3 +118,49 @@ the test or run that covers it.
        phases and reports the lowest margin.
      - ``cmfb_loop`` bench at every corner. The second integrator in ph1 is
        the lowest case, at 87 degrees.
+   * - C1
+     - At each chop swap the OTA's input difference stays at its offset, so
+       y1 steps by 2 k Vos and the summer weights it by 8. With 35 mV of raw
+       offset on both OTAs the ideal equations lose 3 to 5 dB and the peak
+       swings reach 189 mV (y1) and 200 mV (y2) per side, against about
+       160 mV at ss_cold.
+     - High
+     - Each OTA's raw offset is held at 10 mV for the worst of 30 samples,
+       and the model carries both chopped offset terms.
+     - ``ota_offset`` row (``ota_ac``, 30 samples at tt) and the
+       ``mismatch`` make target. The first-cut sizes read 34.3 mV worst, and
+       the row stays in signoff/pending.
+   * - C2
+     - The unchopped second OTA's ripple conversion reaches the input
+       divided by only 2.55 at 250 Hz, which leaves the channel near 40 dB.
+     - Medium
+     - Both OTAs are chopped with the same phases, and the PSRR bench chains
+       integrator2 behind integrator1.
+     - ``psrr_channel`` row, three corners with three samples. It reads
+       10.8 to 29.6 dB with floors below 65 dB, and stays in
+       signoff/pending.
+   * - C3
+     - Two PSRR records of 192 clocks for each of nine corner-samples added
+       58 to 75 CPU-minutes to the 158 of the first cut.
+     - Medium
+     - One record a sample, the ripple starting after settling, one ripple
+       period counted. The modulator decks' tolerance is settled by a
+       regression against the difference equations.
+     - Tolerance study and sign-off run times in the design notes (sections
+       1 and 2).
+   * - C4
+     - A run without ripple gave neither the floor nor the chopped offset,
+       and an open integrator with forced bits reads a false offset through
+       the OTA's finite gain.
+     - Medium
+     - The bench without mismatch is printed as the systematic conversion,
+       the floor is read from the clocks before the ripple, and the chopped
+       offset is read in closed loop from ``mod_dc`` with mismatch.
+     - ``psrr_systematic``, ``psrr_floor`` and ``dc_mean_mismatch`` rows.
+   * - C5
+     - cap_mim_m3_1 scales its mismatch by mf, not mult, so m= with mult=
+       would still give copied MIM units one draw.
+     - Low
+     - A copied MIM unit carries mf= or is repeated as its own instance.
+     - A reading of every cell at this change: no MIM is copied with m=,
+       every unit is its own instance.

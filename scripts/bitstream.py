@@ -23,11 +23,12 @@ class RecordError(Exception):
 
 @dataclass
 class Record:
-    bits:  np.ndarray
-    inp:   float
-    inn:   float
-    vrefp: float
-    vrefn: float
+    bits:     np.ndarray
+    inp:      float
+    inn:      float
+    vrefp:    float
+    vrefn:    float
+    glitches: int
 
     @property
     def expected_mean(self):
@@ -202,6 +203,50 @@ def window_mean(waveform, name, start, count, period=PERIOD, path="record"):
     return area / (last - first)
 
 
+# ----------------------------------------------------------------------------
+# Decision window
+# ----------------------------------------------------------------------------
+def crossing_times(time, values, level, rising):
+    """Times at which a vector crosses a level upwards or downwards."""
+    above = values >= level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def count_glitches(waveform, vdd, path="record"):
+    """DOUT changes outside the windows from each falling CLK edge to ph2d.
+
+    The DAC uses the bit from the rise of ph2d until the next falling CLK
+    edge, so DOUT may change only between a falling edge and the next ph2d
+    rise. Changes before the first falling edge are not counted.
+    """
+    time = waveform["time"]
+    middle = 0.5 * vdd
+    dout = column(waveform, "dout", path)
+    opens = crossing_times(time, column(waveform, "clk", path), middle, False)
+    closes = crossing_times(time, column(waveform, "ph2d", path), middle, True)
+    if opens.size == 0 or closes.size == 0:
+        raise RecordError(f"{path}: no falling CLK edge or no rising ph2d "
+                          f"edge, decision windows unknown")
+
+    changes = np.concatenate((crossing_times(time, dout, middle, True),
+                              crossing_times(time, dout, middle, False)))
+    changes = changes[changes >= opens[0]]
+
+    # Each change belongs to the window of the last falling edge before it,
+    # which stays open until the first ph2d rise after that edge.
+    last_open = opens[np.searchsorted(opens, changes, side="right") - 1]
+    next_close = np.searchsorted(closes, last_open, side="left")
+    close = np.where(next_close < closes.size,
+                     closes[np.minimum(next_close, closes.size - 1)], np.inf)
+    return int(np.count_nonzero(changes > close))
+
+
 def read_record(name, start, count, vdd=None, period=PERIOD):
     """Bits and mean pin voltages of one counted window of a wrdata file."""
     path = run_path(name)
@@ -213,7 +258,8 @@ def read_record(name, start, count, vdd=None, period=PERIOD):
     bits = sample_bits(waveform, start, count, vdd, period, path)
     means = {pin: window_mean(waveform, pin, start, count, period, path)
              for pin in PINS}
-    return Record(bits=bits, **means)
+    glitches = count_glitches(waveform, vdd, path)
+    return Record(bits=bits, glitches=glitches, **means)
 
 
 # ----------------------------------------------------------------------------

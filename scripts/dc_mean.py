@@ -31,6 +31,7 @@ def mean_figures(positive, negative):
         "mean_neg":       mean_neg,
         "expected_neg":   expected_neg,
         "mean_error_pct": 100.0 * error,
+        "dout_glitches":  positive.glitches + negative.glitches,
     }
 
 

@@ -84,8 +84,10 @@ def main():
 
     record = bitstream.read_record(options.file, options.start, options.count,
                                    options.vdd, options.period)
-    bitstream.report(spectrum_figures(record.bits, options.period,
-                                      options.tone_hz, options.band))
+    figures = spectrum_figures(record.bits, options.period, options.tone_hz,
+                               options.band)
+    figures["dout_glitches"] = record.glitches
+    bitstream.report(figures)
 
 
 if __name__ == "__main__":

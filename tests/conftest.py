@@ -28,13 +28,15 @@ def wrdata_text(names, columns):
 
 
 def transient(bits, start, vdd=1.0, pins=(0.625, 0.375, 0.75, 0.25),
-              period=PERIOD, settle=2e-6):
-    """Columns of a DOUT and pin record with ngspice-like irregular steps."""
+              period=PERIOD, settle=2e-6, decision=0.4e-6):
+    """Columns of a DOUT, pin and clock record with irregular steps."""
     levels = np.where(np.asarray(bits) > 0, vdd, 0.0)
     times, dout = [0.0], [0.0]
 
     # Bit k changes DOUT just after the falling edge half a clock before its
-    # sample, so every sample sees a settled level.
+    # sample, so every sample sees a settled level. The falling CLK edge
+    # leads the DOUT edge by a tenth of the settle time, and ph2d rises once
+    # DOUT has settled.
     for k, level in enumerate(levels):
         edge = start + (k - 0.5) * period
         for offset, value in ((0.0, dout[-1]), (settle, level),
@@ -46,17 +48,41 @@ def transient(bits, start, vdd=1.0, pins=(0.625, 0.375, 0.75, 0.25),
     times.append(start + (len(levels) - 0.5) * period)
     dout.append(dout[-1])
     times = np.array(times)
-    columns = [times, np.array(dout)]
-    columns += [np.full(times.size, value) for value in pins]
+
+    # Clocks as breakpoints of their own, merged into the time grid
+    falls = start + (np.arange(-1, len(levels)) - 0.5) * period - 0.1 * settle
+    rises = falls + 0.5 * period
+    clock = [(0.0, 0.0)]
+    ph2d = [(0.0, 0.0)]
+    for fall, rise in zip(falls, rises):
+        if fall - 10e-9 > 0.0:
+            clock += [(fall - 10e-9, vdd), (fall + 10e-9, 0.0),
+                      (rise - 10e-9, 0.0), (rise + 10e-9, vdd)]
+            ph2d += [(fall + settle + decision, 0.0),
+                     (fall + settle + decision + 20e-9, vdd),
+                     (rise + 100e-9, vdd), (rise + 120e-9, 0.0)]
+    clock_time, clock_level = np.array(clock).T
+    ph2d_time, ph2d_level = np.array(ph2d).T
+    grid = np.union1d(times, np.concatenate((clock_time, ph2d_time)))
+    grid = grid[grid <= times[-1]]
+
+    columns = [grid, np.interp(grid, times, np.array(dout))]
+    columns += [np.full(grid.size, value) for value in pins]
+    columns += [np.interp(grid, clock_time, clock_level),
+                np.interp(grid, ph2d_time, ph2d_level)]
     return columns
+
+
+TRANSIENT_NAMES = ["time", "v(dout)", "v(inp)", "v(inn)", "v(vrefp)",
+                   "v(vrefn)", "v(clk)", "ph2d"]
 
 
 @pytest.fixture
 def write_transient(tmp_path):
     def write(name, bits, start, **options):
         path = tmp_path / name
-        names = ["time", "v(dout)", "v(inp)", "v(inn)", "v(vrefp)", "v(vrefn)"]
-        path.write_text(wrdata_text(names, transient(bits, start, **options)))
+        path.write_text(wrdata_text(TRANSIENT_NAMES,
+                                    transient(bits, start, **options)))
         return path
     return write
 

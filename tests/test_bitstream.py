@@ -6,7 +6,7 @@ import pytest
 
 import bitstream
 from bitstream import RecordError
-from conftest import CASES, transient, wrdata_text
+from conftest import CASES, TRANSIENT_NAMES, transient, wrdata_text
 
 START = 62.5e-6
 
@@ -113,8 +113,7 @@ def test_mid_level_dout(tmp_path):
     clock = np.abs(columns[0] - (0.002 + 40 * 62.5e-6)) < 30e-6
     columns[1][clock] = 0.5
     path = tmp_path / "middle.txt"
-    path.write_text(wrdata_text(["time", "dout", "inp", "inn", "vrefp",
-                                 "vrefn"], columns))
+    path.write_text(wrdata_text(TRANSIENT_NAMES, columns))
     with pytest.raises(RecordError, match="garbled.*clock 40"):
         bitstream.read_record(str(path), 0.002, 100, vdd=1.0)
 

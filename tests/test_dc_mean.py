@@ -19,9 +19,9 @@ def bits_with_mean(ones, count=COUNT):
     return bits
 
 
-def record(ones, inp, inn, vrefp=0.75, vrefn=0.25):
+def record(ones, inp, inn, vrefp=0.75, vrefn=0.25, glitches=0):
     return Record(bits=bits_with_mean(ones), inp=inp, inn=inn, vrefp=vrefp,
-                  vrefn=vrefn)
+                  vrefn=vrefn, glitches=glitches)
 
 
 # ----------------------------------------------------------------------------
@@ -86,7 +86,8 @@ def test_script(write_transient, run_script):
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert list(values) == ["mean_pos", "expected_pos", "mean_neg",
-                            "expected_neg", "mean_error_pct"]
+                            "expected_neg", "mean_error_pct", "dout_glitches"]
+    assert values["dout_glitches"] == 0
     assert values["mean_pos"] == pytest.approx(0.515625)
     assert values["expected_pos"] == pytest.approx(0.5)
     assert values["mean_neg"] == pytest.approx(-0.5234375)
@@ -119,3 +120,9 @@ def test_script_missing_file(write_transient, run_script):
     write_transient("pos.txt", bits_with_mean(192), START)
     result = run_script("dc_mean.py", "pos.txt", "neg.txt", "--start", START)
     assert_refused(result, "neg.txt")
+
+
+def test_glitches_of_both_records_added():
+    result = dc_mean.mean_figures(record(192, 0.625, 0.375, glitches=2),
+                                  record(64, 0.375, 0.625, glitches=3))
+    assert result["dout_glitches"] == 5

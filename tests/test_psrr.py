@@ -1,119 +1,260 @@
 # ============================================================================
-# test_psrr.py    Tests of the PSRR post script
+# test_psrr.py    Tests of the chopped-integrator PSRR script
 # ============================================================================
 import numpy as np
 import pytest
 
-import psrr
-from bitstream import RecordError
-from conftest import CASES, assert_refused, figures, wrdata_text
+from conftest import PERIOD, assert_refused, figures, wrdata_text
 
-FREQUENCIES = 10.0 ** np.arange(1.0, 4.01, 0.2)
+SCRIPT      = "psrr.py"
+NAMES       = ["time", "v(y1p)", "v(y1n)", "v(y2p)", "v(y2n)", "v(dout)",
+               "v(inp)", "v(inn)", "v(vrefp)", "v(vrefn)", "v(vdda)"]
+A1, A2      = 0.25, 0.5
+FULL_SCALE  = 0.5
+START_CLOCK = 70
+START       = START_CLOCK * PERIOD
+CLOCKS      = START_CLOCK + 64
+GAIN        = A1 / (2.0 * np.sin(np.pi / 64))
 
 
-def write_sweep(path, gain, slope, phase_deg=-30.0, name="v(dif)"):
-    """Response of gain * (f / 250 Hz) ** slope, straight on a log-log plot."""
-    response = gain * (FREQUENCIES / 250.0) ** slope
-    response = response * np.exp(1j * np.radians(phase_deg))
-    path.write_text(wrdata_text(["frequency", name, name],
-                                [FREQUENCIES, response.real, response.imag]))
-    return path
+# ----------------------------------------------------------------------------
+# Synthetic record
+# ----------------------------------------------------------------------------
+def held(levels, changes, ramp):
+    """Knots of a signal that starts at levels[0] and moves to levels[k + 1]
+    at changes[k], each move taking ramp."""
+    times, values = [0.0], [levels[0]]
+    for level, change in zip(levels[1:], changes):
+        times += [change, change + ramp]
+        values += [values[-1], level]
+    return np.array(times), np.array(values)
+
+
+def clock_tone(amplitude, phase, first, count):
+    """A one-cycle-per-64-clocks tone on clocks first .. first + count - 1."""
+    tone = np.zeros(CLOCKS)
+    n = np.arange(count)
+    tone[first:first + count] = amplitude * np.cos(2 * np.pi * n / 64 + phase)
+    return tone
+
+
+def chain(e1, e2, u, dither):
+    """Ideal integrator chain, y[n] at the end of ph2 of clock n - 1.
+
+    The bits close the loop as in the modulator, with dither, so they are
+    irregular and y1 and y2 stay bounded."""
+    y1, y2 = np.zeros(CLOCKS + 1), np.zeros(CLOCKS + 1)
+    bits = np.zeros(CLOCKS)
+    for n in range(CLOCKS):
+        bits[n] = 1 if u[n] + 8 * y1[n] + 7.97 * y2[n] + dither[n] > 0 else -1
+        y1[n + 1] = y1[n] + A1 * (u[n] - bits[n] + e1[n])
+        y2[n + 1] = y2[n] + A2 * (y1[n] + e2[n])
+    return y1, y2, bits
+
+
+def make_record(error1=1e-4, error2=1e-3, floor1=2e-6, floor2=1e-5,
+                ripple=0.03, ripple_clock=START_CLOCK, seed=7):
+    """Columns of a psrr record with known 250 Hz errors in each integrator.
+
+    Irregular bits, a 250 Hz input, two-clock patterns and a different ph1
+    level on y1 and y2 make a wrong sign, bit edge or sampling edge visible."""
+    rng = np.random.default_rng(seed)
+    n = np.arange(CLOCKS)
+    u = 0.002 * np.cos(2 * np.pi * n / 64 + 0.4) + 0.001
+    pattern = np.where(n % 2 == 0, 1.0, -1.0)
+    e1 = (0.064 * pattern + 3e-5
+          + clock_tone(floor1, 0.3, START_CLOCK - 64, 64)
+          + clock_tone(error1, 1.1, START_CLOCK, 64))
+    e2 = (0.023 * pattern - 4e-4
+          + clock_tone(floor2, -0.7, START_CLOCK - 64, 64)
+          + clock_tone(error2, 2.0, START_CLOCK, 64))
+    y1, y2, bits = chain(e1, e2, u, rng.uniform(-2, 2, CLOCKS))
+
+    # Output levels: y[n] + a chopper step through ph1 of clock n, then y[n + 1]
+    # from 2 us into ph2.
+    junk1 = 0.05 * pattern + 0.003 * np.cos(2 * np.pi * n / 64)
+    junk2 = 0.02 * pattern - 0.002 * np.sin(2 * np.pi * n / 64)
+    changes = np.ravel(np.column_stack((n * PERIOD, (n + 0.5) * PERIOD)))
+    level1 = np.ravel(np.column_stack((y1[:-1] + junk1, y1[1:])))
+    level2 = np.ravel(np.column_stack((y2[:-1] + junk2, y2[1:])))
+    knots = {
+        "y1": held(np.concatenate(([0.0], level1)), changes, 2e-6),
+        "y2": held(np.concatenate(([0.0], level2)), changes, 2e-6),
+        "dout": held(np.concatenate(([0.0], np.where(bits > 0, 1.0, 0.0))),
+                     (n + 0.5) * PERIOD + 100e-9, 20e-9),
+        "u": held(np.concatenate(([u[0]], u[1:])),
+                  (n[1:] - 0.5) * PERIOD + 1e-6, 20e-9),
+    }
+
+    end = CLOCKS * PERIOD
+    samples = np.arange(CLOCKS + 1) * PERIOD - 1e-6
+    time = np.unique(np.concatenate([k[0] for k in knots.values()]
+                                    + [samples[1:], [end]]))
+    time = time[time <= end]
+    value = {name: np.interp(time, *k) for name, k in knots.items()}
+
+    t0 = ripple_clock * PERIOD
+    vdda = 1.0 + np.where(time >= t0,
+                          ripple * np.sin(2 * np.pi * 250 * (time - t0)), 0.0)
+    half = FULL_SCALE / 2
+    return [time,
+            0.5 + half * value["y1"], 0.5 - half * value["y1"],
+            0.5 + half * value["y2"], 0.5 - half * value["y2"],
+            value["dout"],
+            0.5 + half * value["u"], 0.5 - half * value["u"],
+            np.full(time.size, 0.75), np.full(time.size, 0.25), vdda]
 
 
 @pytest.fixture
-def sweeps(tmp_path):
-    write_sweep(tmp_path / "ref.txt", 2.0, -1.0)
-    write_sweep(tmp_path / "vdd.txt", 2e-3, 0.5, phase_deg=120.0)
-    return tmp_path
+def write_record(tmp_path):
+    def write(name="psrr_tran.txt", names=NAMES, **options):
+        path = tmp_path / name
+        path.write_text(wrdata_text(names, make_record(**options)))
+        return path
+    return write
+
+
+def expected_db(ripple, error):
+    return 20 * np.log10(ripple / FULL_SCALE / error)
 
 
 # ----------------------------------------------------------------------------
-# Known ratios
+# Figures
 # ----------------------------------------------------------------------------
-def test_ratio_between_points(sweeps):
-    # 250 Hz falls between 158 Hz and 251 Hz of the sweep.
-    assert not np.any(np.isclose(FREQUENCIES, 250.0))
-    result = psrr.psrr_figures(str(sweeps / "ref.txt"),
-                               str(sweeps / "vdd.txt"))
-    assert result["psrr_db"] == pytest.approx(60.0, abs=1e-6)
-    assert result["href_db"] == pytest.approx(20.0 * np.log10(2.0), abs=1e-6)
-    assert result["hvdd_db"] == pytest.approx(20.0 * np.log10(2e-3), abs=1e-6)
-
-
-def test_ratio_on_a_point(sweeps):
-    result = psrr.psrr_figures(str(sweeps / "ref.txt"),
-                               str(sweeps / "vdd.txt"), 100.0)
-    assert result["psrr_db"] == pytest.approx(60.0 - 30.0 * np.log10(0.4),
-                                              abs=1e-6)
-
-
-def test_swapped_files(sweeps):
-    result = psrr.psrr_figures(str(sweeps / "vdd.txt"),
-                               str(sweeps / "ref.txt"))
-    assert result["psrr_db"] == pytest.approx(-60.0, abs=1e-6)
-
-
-def test_ngspice_sweeps():
-    # RC low-pass at 159.15 Hz on both paths, second source 1 mV
-    result = psrr.psrr_figures(str(CASES / "wrdata_ac_ref.txt"),
-                               str(CASES / "wrdata_ac_vdd.txt"))
-    pole = 1.0 / (2.0 * np.pi * 1e-3)
-    href = -10.0 * np.log10(1.0 + (250.0 / pole) ** 2)
-    assert result["psrr_db"] == pytest.approx(60.0, abs=1e-3)
-    assert result["href_db"] == pytest.approx(href, abs=0.01)
-
-
-def test_sweep_without_header(tmp_path):
-    path = write_sweep(tmp_path / "ref.txt", 2.0, -1.0)
-    path.write_text(path.read_text().split("\n", 1)[1])
-    assert psrr.gain_db(str(path), 250.0) == pytest.approx(6.0206, abs=1e-3)
-
-
-# ----------------------------------------------------------------------------
-# Faulty sweeps
-# ----------------------------------------------------------------------------
-def test_frequency_outside_sweep(sweeps):
-    with pytest.raises(RecordError, match="outside the sweep"):
-        psrr.psrr_figures(str(sweeps / "ref.txt"), str(sweeps / "vdd.txt"),
-                          20e3)
-
-
-def test_real_vector_refused(tmp_path):
-    path = tmp_path / "real.txt"
-    path.write_text(wrdata_text(["frequency", "v(dif)"],
-                                [FREQUENCIES, np.ones(FREQUENCIES.size)]))
-    with pytest.raises(RecordError, match="expected frequency, real"):
-        psrr.gain_db(str(path), 250.0)
-
-
-def test_garbled_value(sweeps):
-    path = sweeps / "ref.txt"
-    path.write_text(path.read_text().replace("e-01", "e-O1", 1))
-    with pytest.raises(RecordError, match="not numeric"):
-        psrr.gain_db(str(path), 250.0)
-
-
-def test_script(sweeps, run_script):
-    result = run_script("psrr.py", "ref.txt", "vdd.txt")
+def test_known_errors(write_record, run_script):
+    write_record()
+    result = run_script(SCRIPT, "psrr_tran.txt", "--start", START)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["psrr_db", "href_db", "hvdd_db"]
-    assert values["psrr_db"] == pytest.approx(60.0, abs=1e-4)
+
+    assert values["psrr_db"] == pytest.approx(expected_db(0.03, 1e-4), abs=0.02)
+    assert values["psrr_channel_db"] == pytest.approx(
+        expected_db(0.03, 1e-4 + 1e-3 / GAIN), abs=0.02)
+    assert values["floor_db"] == pytest.approx(expected_db(0.03, 2e-6), abs=0.05)
+    assert values["channel_floor_db"] == pytest.approx(
+        expected_db(0.03, 2e-6 + 1e-5 / GAIN), abs=0.05)
+    assert values["ripple_mv"] == pytest.approx(30, rel=1e-4)
+    assert values["e1_250_uv"] == pytest.approx(50, rel=2e-3)
+    assert values["e2_250_uv"] == pytest.approx(500, rel=2e-3)
+    assert values["floor_250_uv"] == pytest.approx(1, rel=2e-2)
 
 
-def test_script_swapped(sweeps, run_script):
-    result = run_script("psrr.py", "vdd.txt", "ref.txt", "--freq", 250)
+def test_input_gain_is_near_2_55():
+    assert GAIN == pytest.approx(2.55, abs=0.01)
+
+
+@pytest.mark.parametrize("error1, error2", [(3e-4, 2e-5), (2e-5, 3e-4)])
+def test_channel_combines_both_integrators(write_record, run_script,
+                                           error1, error2):
+    write_record(error1=error1, error2=error2, floor1=4e-6, floor2=3e-7)
+    result = run_script(SCRIPT, "psrr_tran.txt", "--start", START)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["psrr_db"] == pytest.approx(-60.0, abs=1e-4)
+    values = figures(result.stdout)
+
+    assert values["psrr_db"] == pytest.approx(expected_db(0.03, error1),
+                                              abs=0.02)
+    assert values["psrr_channel_db"] == pytest.approx(
+        expected_db(0.03, error1 + error2 / GAIN), abs=0.02)
+    assert values["channel_floor_db"] == pytest.approx(
+        expected_db(0.03, 4e-6 + 3e-7 / GAIN), abs=0.05)
 
 
-def test_script_missing_file(sweeps, run_script):
-    result = run_script("psrr.py", "ref.txt", "absent.txt")
-    assert_refused(result, "absent.txt")
+@pytest.mark.parametrize("floor1, floor2", [(5e-6, 1e-7), (1e-7, 5e-6)])
+def test_floor_reads_the_quiet_clocks(write_record, run_script, floor1, floor2):
+    write_record(floor1=floor1, floor2=floor2)
+    result = run_script(SCRIPT, "psrr_tran.txt", "--start", START)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+
+    assert values["floor_db"] == pytest.approx(expected_db(0.03, floor1),
+                                               abs=0.05)
+    assert values["channel_floor_db"] == pytest.approx(
+        expected_db(0.03, floor1 + floor2 / GAIN), abs=0.05)
+    assert values["psrr_db"] == pytest.approx(expected_db(0.03, 1e-4), abs=0.02)
 
 
-def test_script_truncated(sweeps, run_script):
-    path = sweeps / "vdd.txt"
-    path.write_text(path.read_text()[:-25])
-    result = run_script("psrr.py", "ref.txt", "vdd.txt")
-    assert_refused(result, "vdd.txt", "truncated")
+@pytest.mark.parametrize("ripple", [0.02, 0.05])
+def test_ripple_is_read_from_the_record(write_record, run_script, ripple):
+    write_record(ripple=ripple)
+    result = run_script(SCRIPT, "psrr_tran.txt", "--start", START)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+
+    assert values["ripple_mv"] == pytest.approx(ripple * 1e3, rel=1e-4)
+    assert values["psrr_db"] == pytest.approx(expected_db(ripple, 1e-4),
+                                              abs=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Refused records
+# ----------------------------------------------------------------------------
+def test_missing_record_fails(run_script):
+    result = run_script(SCRIPT, "psrr_tran.txt", "--start", START)
+    assert_refused(result, "cannot read")
+
+
+def test_truncated_record_fails(write_record, run_script):
+    path = write_record()
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-400]) + "\n")
+    result = run_script(SCRIPT, "psrr_tran.txt", "--start", START)
+    assert_refused(result, "truncated")
+
+
+def test_cut_line_fails(write_record, run_script):
+    path = write_record()
+    lines = path.read_text().splitlines()
+    lines[-1] = lines[-1][:40]
+    path.write_text("\n".join(lines) + "\n")
+    result = run_script(SCRIPT, "psrr_tran.txt", "--start", START)
+    assert_refused(result, "truncated or garbled")
+
+
+def test_garbled_record_fails(write_record, run_script):
+    path = write_record()
+    lines = path.read_text().splitlines()
+    middle = len(lines) // 2
+    lines[middle] = lines[middle].replace("e-0", "x-0", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = run_script(SCRIPT, "psrr_tran.txt", "--start", START)
+    assert_refused(result, "not numeric")
+
+
+def test_missing_column_fails(write_record, run_script, tmp_path):
+    columns = make_record()
+    names = [name for name in NAMES if name != "v(y2n)"]
+    kept = [column for name, column in zip(NAMES, columns) if name != "v(y2n)"]
+    (tmp_path / "psrr_tran.txt").write_text(wrdata_text(names, kept))
+    result = run_script(SCRIPT, "psrr_tran.txt", "--start", START)
+    assert_refused(result, "missing column y2n")
+
+
+def test_too_few_quiet_clocks_fail(write_record, run_script):
+    write_record()
+    result = run_script(SCRIPT, "psrr_tran.txt", "--start", 40 * PERIOD)
+    assert_refused(result, "fewer than 64 clocks")
+
+
+def test_record_ending_inside_the_ripple_fails(write_record, run_script):
+    write_record()
+    result = run_script(SCRIPT, "psrr_tran.txt", "--start",
+                        (START_CLOCK + 8) * PERIOD)
+    assert_refused(result, "truncated")
+
+
+def test_record_without_ripple_fails(write_record, run_script):
+    write_record(ripple=0.0)
+    result = run_script(SCRIPT, "psrr_tran.txt", "--start", START)
+    assert_refused(result, "supply ripple")
+
+
+def test_ripple_before_start_fails(write_record, run_script):
+    write_record(ripple_clock=START_CLOCK - 32)
+    result = run_script(SCRIPT, "psrr_tran.txt", "--start", START)
+    assert_refused(result, "already ripples")
+
+
+def test_missing_supply_fails(write_record, run_script):
+    write_record()
+    result = run_script(SCRIPT, "psrr_tran.txt", "--start", START, vdd=None)
+    assert_refused(result, "SIGNOFF_VDD")

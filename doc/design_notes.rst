@@ -118,6 +118,10 @@ start and end of each run's files, is given in the table below.
      - 51
      - 426
 
+The committed tree then passed ``.ci/run`` on a clean clone (pytest and the
+whole sign-off run, ending in SIGNOFF OPEN) in 23 min 53 s of wall time and
+162 CPU-minutes of user time, also over the budget.
+
 The runs shared the 8 cores, so each clock took about 1.2 s in ``mod_dc``
 against 0.86 s in the tolerance study. The junction bench became slower
 once the choppers sat between the virtual grounds and the wells. The next

@@ -86,7 +86,7 @@ Two commands do all set-up:
 | Command | What it does |
 |---|---|
 | `make run` | Installs the Python packages, then runs the whole modulator at tt with the -4 dBFS tone and prints its figures (about 20 minutes of one core). |
-| `make test` | Installs the Python packages, runs the script tests, then runs `signoff run` whole on each configuration in signoff/ (about 30 minutes on 8 cores). |
+| `make test` | Installs the Python packages, runs the script tests, then runs `signoff run` whole on each configuration in signoff/ (about 24 minutes on 8 cores and 160 CPU-minutes). |
 
 `make tolerance`, `make mismatch` and `make crossings` run the studies of the
 design notes outside CI. `make sim BENCH=name CORNER=ss_cold` runs one bench

@@ -218,6 +218,15 @@ def crossing_times(time, values, level, rising):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def falling_clock_edges(waveform, vdd, path="record"):
+    """Times at which CLK falls through mid-rail."""
+    clock = column(waveform, "clk", path)
+    edges = crossing_times(waveform["time"], clock, 0.5 * vdd, False)
+    if edges.size == 0:
+        raise RecordError(f"{path}: no falling CLK edge in the record")
+    return edges
+
+
 def count_glitches(waveform, vdd, path="record"):
     """DOUT changes outside the windows from each falling CLK edge to ph2d.
 
@@ -228,11 +237,11 @@ def count_glitches(waveform, vdd, path="record"):
     time = waveform["time"]
     middle = 0.5 * vdd
     dout = column(waveform, "dout", path)
-    opens = crossing_times(time, column(waveform, "clk", path), middle, False)
+    opens = falling_clock_edges(waveform, vdd, path)
     closes = crossing_times(time, column(waveform, "ph2d", path), middle, True)
-    if opens.size == 0 or closes.size == 0:
-        raise RecordError(f"{path}: no falling CLK edge or no rising ph2d "
-                          f"edge, decision windows unknown")
+    if closes.size == 0:
+        raise RecordError(f"{path}: no rising ph2d edge, decision windows "
+                          f"unknown")
 
     changes = np.concatenate((crossing_times(time, dout, middle, True),
                               crossing_times(time, dout, middle, False)))

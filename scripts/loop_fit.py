@@ -10,14 +10,6 @@ import bitstream
 from bitstream import RecordError
 
 
-def falling_edges(waveform, vdd, path):
-    clock = bitstream.column(waveform, "clk", path)
-    edges = bitstream.crossing_times(waveform["time"], clock, 0.5 * vdd, False)
-    if edges.size == 0:
-        raise RecordError(f"{path}: CLK never falls")
-    return edges
-
-
 def least_squares(target, regressors):
     """Coefficients and rms residual of target against the regressors."""
     matrix = np.column_stack(regressors)
@@ -54,7 +46,7 @@ def fit_states(waveform, start, count, vdd, period=bitstream.PERIOD,
     y1 = np.interp(times, time, values["y1"]) / reference
     y2 = np.interp(times, time, values["y2"]) / reference
 
-    edges = falling_edges(waveform, vdd, path)
+    edges = bitstream.falling_clock_edges(waveform, vdd, path)
     index = np.searchsorted(edges, times) - 1
     if index[1] < 0:
         raise RecordError(f"{path}: no falling CLK edge before the second "

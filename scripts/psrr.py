@@ -8,9 +8,8 @@ import numpy as np
 
 import bitstream
 from bitstream import PERIOD, RecordError
+from ideal_loop import A1, A2
 
-A1     = 0.25
-A2     = 0.5
 WINDOW = 64
 LEAD   = 1e-6
 NODES  = ("y1p", "y1n", "y2p", "y2n", "vrefp", "vrefn", "inp", "inn", "vdda")

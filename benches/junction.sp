@@ -86,9 +86,12 @@ set forward = $&vf
 set tail = $&itail_abs
 
 * Pin current against forward bias, read at the kick's forward bias
+* The sweep spans only 90 mV about the expected well level, because every
+* point of a DC sweep of this circuit needs gmin stepping (about 1 s each).
 op
-let sweep_top = v(vcmi) + 0.2
-let sweep_bottom = v(vcmi) - 0.45
+let sweep_centre = v(xprobe.tail) - $forward
+let sweep_top = sweep_centre + 0.03
+let sweep_bottom = sweep_centre - 0.06
 dc vpw $&sweep_bottom $&sweep_top 2m
 let fwd = v(xprobe.tail) - v(pw)
 let ipin = abs(i(vpw))

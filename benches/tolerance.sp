@@ -8,8 +8,10 @@
 .param amp    = {0.5 * 0.5 * pwr(10, -4 / 20)}
 .param rtol   = 1e-4
 .param ttol   = 7
+.param tmax   = 1u
 .csparam rtol = {rtol}
 .csparam ttol = {ttol}
+.csparam tmax = {tmax}
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -52,7 +54,7 @@ save dout clk inp inn vrefp vrefn xmod.ph2d xmod.y1p xmod.y1n xmod.y2p
 
 * 64 settling clocks, then 256 fitted, each closed by a sample 1 us before
 * the rising CLK edge
-tran 1u 20.08m 0 1u
+tran 1u 20.08m 0 $&tmax
 let y1 = v(xmod.y1p) - v(xmod.y1n)
 let y2 = v(xmod.y2p) - v(xmod.y2n)
 let ph2d = v(xmod.ph2d)

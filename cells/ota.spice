@@ -5,50 +5,81 @@
 
 * Input pair
 * Each device sits in its own n-well, which is the input, with its gate tied
-* low. The two fingers share one inner source to keep the source-well
+* low. The fingers share their inner diffusions to keep the source-well
 * junction small, because a negative kick on the well forward-biases it.
-* W/L = 0.4 gives 60 % more body gm than W/L = 0.1 at the same current and
-* puts VSG near 0.48 V at tt.
-xinp    foldn  vssa  tail   inp   sky130_fd_pr__pfet_01v8_lvt  w=4    l=10  nf=2       as=0.58   ad=1.16   ps=4.58   pd=9.16
-xinn    foldp  vssa  tail   inn   sky130_fd_pr__pfet_01v8_lvt  w=4    l=10  nf=2       as=0.58   ad=1.16   ps=4.58   pd=9.16
+* 600 um2 a side, because the threshold mismatch of a bulk-driven device
+* reaches the input multiplied by gm/gmb, about three. Fingers of 10 um, so
+* the VCMI replica is two of the same fingers. W/L = 1.5 keeps VSG near
+* 0.44 V at tt and 0.28 V at ff_hot, which still leaves the pair 120 mV of
+* drain-source voltage above the folding nodes.
+xinp    foldn  vssa  tail   inp   sky130_fd_pr__pfet_01v8_lvt  w=30   l=20  nf=3                 as=5.8     ad=5.8     ps=41.16  pd=41.16
+xinn    foldp  vssa  tail   inn   sky130_fd_pr__pfet_01v8_lvt  w=30   l=20  nf=3                 as=5.8     ad=5.8     ps=41.16  pd=41.16
 
-* Tail source, 100 nA
+* Tail source
 * Every mirrored device is an m= copy of one unit, because the kit's width
 * bins do not scale current with total width across a bin edge.
-xtail   tailc  pb    vddt   vdda  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4   nf=1  m=8  mult=8  as=0.58   ad=0.58   ps=4.58   pd=4.58
+* No more units than its current needs, because the tail's mismatch is
+* common to both sides and makes no offset, while its gate area loads pb.
+* 14 units give 175 nA by ratio and 148 nA at tt, because the pb mirror
+* runs about 15 % under ratio.
+xtail   tailc  pb    vddt   vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=14  mult=14  as=1.16    ad=1.16    ps=8.58   pd=8.58
 * Cascoded at the output cascodes' density, so tailc sits where srcp does.
 * Without it the tail's own output resistance turns supply ripple into tail
 * current, and the pair's mismatch turns that into a differential error.
-xtailc  tail   pc    tailc  vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=1   nf=2  m=2  mult=2  as=1.16   ad=0.58   ps=9.16   pd=4.58
+xtailc  tail   pc    tailc  vdda  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.6 nf=1  m=7   mult=7   as=0.1218  ad=0.1218  ps=1.42   pd=1.42
 
-* Folding sinks, 100 nA each
-* W*L = 80 um2 because their flicker noise and mismatch reach the input
-* divided by the body gm. W/L = 5 keeps them saturated on 150 mV.
-* Two of the eight units are steered by cmc.
-xsinkp  foldp  nb    vssa   vssa  sky130_fd_pr__nfet_01v8      w=2.5  l=4   nf=1  m=6  mult=6  as=0.725  ad=0.725  ps=5.58   pd=5.58
-xsinkn  foldn  nb    vssa   vssa  sky130_fd_pr__nfet_01v8      w=2.5  l=4   nf=1  m=6  mult=6  as=0.725  ad=0.725  ps=5.58   pd=5.58
-xcmp    foldp  cmc   vssa   vssa  sky130_fd_pr__nfet_01v8      w=2.5  l=4   nf=1  m=2  mult=2  as=0.725  ad=0.725  ps=5.58   pd=5.58
-xcmn    foldn  cmc   vssa   vssa  sky130_fd_pr__nfet_01v8      w=2.5  l=4   nf=1  m=2  mult=2  as=0.725  ad=0.725  ps=5.58   pd=5.58
+* Folding sinks
+* Three units in series, 18 wide, so each side carries six units of
+* current on 540 um2. Their mismatch reaches the input divided by the body
+* gm. Series copies of the nb unit keep the ratio inside the unit's bin.
+* The composite W/L of 5, with the CMFB part, keeps them saturated on
+* 150 mV.
+xsinkp1 foldp  nb    skp2   vssa  sky130_fd_pr__nfet_01v8      w=2.5  l=4   nf=1  m=18  mult=18  as=0.725   ad=0.725   ps=5.58   pd=5.58
+xsinkp2 skp2   nb    skp1   vssa  sky130_fd_pr__nfet_01v8      w=2.5  l=4   nf=1  m=18  mult=18  as=0.725   ad=0.725   ps=5.58   pd=5.58
+xsinkp3 skp1   nb    vssa   vssa  sky130_fd_pr__nfet_01v8      w=2.5  l=4   nf=1  m=18  mult=18  as=0.725   ad=0.725   ps=5.58   pd=5.58
+xsinkn1 foldn  nb    skn2   vssa  sky130_fd_pr__nfet_01v8      w=2.5  l=4   nf=1  m=18  mult=18  as=0.725   ad=0.725   ps=5.58   pd=5.58
+xsinkn2 skn2   nb    skn1   vssa  sky130_fd_pr__nfet_01v8      w=2.5  l=4   nf=1  m=18  mult=18  as=0.725   ad=0.725   ps=5.58   pd=5.58
+xsinkn3 skn1   nb    vssa   vssa  sky130_fd_pr__nfet_01v8      w=2.5  l=4   nf=1  m=18  mult=18  as=0.725   ad=0.725   ps=5.58   pd=5.58
+* CMFB part, two units a side
+* Kept small, because the 20 fF sense capacitors divide against its gate.
+* The fixed part is set against the tail and sources as measured, so cmc
+* carries 20 to 26 nA over the corners.
+xcmp    foldp  cmc   vssa   vssa  sky130_fd_pr__nfet_01v8      w=2.5  l=4   nf=1  m=2   mult=2   as=0.725   ad=0.725   ps=5.58   pd=5.58
+xcmn    foldn  cmc   vssa   vssa  sky130_fd_pr__nfet_01v8      w=2.5  l=4   nf=1  m=2   mult=2   as=0.725   ad=0.725   ps=5.58   pd=5.58
 
 * NMOS cascodes
 * Wide and short, so VGS sits 160 mV below the nc bias diode's and the
 * folding nodes settle near 0.16 V.
-xcasnp  outp   nc    foldp  vssa  sky130_fd_pr__nfet_01v8_lvt  w=8    l=1   nf=2       as=2.32   ad=1.16   ps=17.16  pd=8.58
-xcasnn  outn   nc    foldn  vssa  sky130_fd_pr__nfet_01v8_lvt  w=8    l=1   nf=2       as=2.32   ad=1.16   ps=17.16  pd=8.58
+xcasnp  outp   nc    foldp  vssa  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1   nf=1                 as=1.16    ad=1.16    ps=8.58   pd=8.58
+xcasnn  outn   nc    foldn  vssa  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1   nf=1                 as=1.16    ad=1.16    ps=8.58   pd=8.58
 
 * PMOS cascodes
-xcaspp  outp   pc    srcp   vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=1   nf=2       as=1.16   ad=0.58   ps=9.16   pd=4.58
-xcaspn  outn   pc    srcn   vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=1   nf=2       as=1.16   ad=0.58   ps=9.16   pd=4.58
+* Narrow and short, so their VSG sits close to the pb diode's and the pc
+* diode alone sets 180 to 240 mV on the output sources. A cascode gate
+* taken from pb then drops the sources out of saturation, and the short
+* length keeps that fault visible as a loss of gain.
+xcaspp  outp   pc    srcp   vdda  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.6 nf=1                 as=0.1218  ad=0.1218  ps=1.42   pd=1.42
+xcaspn  outn   pc    srcn   vdda  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.6 nf=1                 as=0.1218  ad=0.1218  ps=1.42   pd=1.42
 
-* Output sources, 50 nA each
-* W/L = 2 keeps them in weak inversion, where 120 mV saturates them.
-xsrcp   srcp   pb    vdda   vdda  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4   nf=1  m=4  mult=4  as=0.58   ad=0.58   ps=4.58   pd=4.58
-xsrcn   srcn   pb    vdda   vdda  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4   nf=1  m=4  mult=4  as=0.58   ad=0.58   ps=4.58   pd=4.58
+* Output sources, 25 nA each
+* Four pb units in series, eight wide (512 um2 a side), because their
+* current mismatch reaches the input through the body gm. Their current is
+* held to about a third of the pair's for the same reason. Series copies
+* keep the ratio to the pb diode inside the unit's bin.
+xsrcp1  srcp   pb    sp3    vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=8   mult=8   as=1.16    ad=1.16    ps=8.58   pd=8.58
+xsrcp2  sp3    pb    sp2    vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=8   mult=8   as=1.16    ad=1.16    ps=8.58   pd=8.58
+xsrcp3  sp2    pb    sp1    vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=8   mult=8   as=1.16    ad=1.16    ps=8.58   pd=8.58
+xsrcp4  sp1    pb    vdda   vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=8   mult=8   as=1.16    ad=1.16    ps=8.58   pd=8.58
+xsrcn1  srcn   pb    sn3    vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=8   mult=8   as=1.16    ad=1.16    ps=8.58   pd=8.58
+xsrcn2  sn3    pb    sn2    vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=8   mult=8   as=1.16    ad=1.16    ps=8.58   pd=8.58
+xsrcn3  sn2    pb    sn1    vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=8   mult=8   as=1.16    ad=1.16    ps=8.58   pd=8.58
+xsrcn4  sn1    pb    vdda   vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=8   mult=8   as=1.16    ad=1.16    ps=8.58   pd=8.58
 
 * Estimated wire loads
-* The input entries also cover each well's junction to the substrate.
-cwinp   inp    vssa  15f
-cwinn   inn    vssa  15f
+* The input entries also cover each well's junction to the substrate,
+* about 850 um2 of n-well a side.
+cwinp   inp    vssa  75f
+cwinn   inn    vssa  75f
 cwtail  tail   vssa  3f
 cwtailc tailc  vssa  2f
 cwfp    foldp  vssa  3f

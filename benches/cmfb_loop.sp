@@ -143,7 +143,8 @@ xt2np   trn   r_ph2b  xrn    vddr  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  
 * cmc gate (g). The inductors (bench only) set the virtual grounds to VCMI
 * and close the common-mode loop at DC the way the switched capacitors do
 * on average, holding the output common mode at vcm. At 0.1 Hz and above
-* they are open.
+* they are open. Their outputs are held at or above 0 V, as the CMFB's
+* capacitors hold cmc (see ota_ac.sp).
 vinj11  g11   c11   dc 0 ac 0
 iinj11  0     g11   dc 0 ac 0
 vinj12  g12   c12   dc 0 ac 0
@@ -153,10 +154,10 @@ iinj21  0     g21   dc 0 ac 0
 vinj22  g22   c22   dc 0 ac 0
 iinj22  0     g22   dc 0 ac 0
 
-bcm11   d11   0     v = v(nb) + 0.5*(v(o11p) + v(o11n)) - v(vcm)
-bcm12   d12   0     v = v(nb) + 0.5*(v(o12p) + v(o12n)) - v(vcm)
-bcm21   d21   0     v = v(nb) + 0.5*(v(o21p) + v(o21n)) - v(vcm)
-bcm22   d22   0     v = v(nb) + 0.5*(v(o22p) + v(o22n)) - v(vcm)
+bcm11   d11   0     v = max(v(nb) + 0.5*(v(o11p) + v(o11n)) - v(vcm), 0)
+bcm12   d12   0     v = max(v(nb) + 0.5*(v(o12p) + v(o12n)) - v(vcm), 0)
+bcm21   d21   0     v = max(v(nb) + 0.5*(v(o21p) + v(o21n)) - v(vcm), 0)
+bcm22   d22   0     v = max(v(nb) + 0.5*(v(o22p) + v(o22n)) - v(vcm), 0)
 lcm11   d11   g11   1e15
 lcm12   d12   g12   1e15
 lcm21   d21   g21   1e15

@@ -68,12 +68,15 @@ iinj1n  0     x1n   dc 0 ac 0 180
 * output difference is fed back to the opposite input around VCMI, so the
 * inputs keep their real common mode and a mismatched OTA settles at its
 * offset instead of railing. The common-mode loop stands in for the
-* switched-capacitor CMFB on average.
+* switched-capacitor CMFB on average. Its output is held at or above 0 V,
+* as the CMFB's capacitors hold cmc: unclamped, the operating point at
+* ss, 0.9 V, 70 C found cmc at -0.8 V, where the CMFB's off switches
+* conduct, pulling nb below ground and the bias off.
 bvg1p   vgd1p 0     v = v(vcmi) + 0.5*(v(o1n) - v(o1p))
 bvg1n   vgd1n 0     v = v(vcmi) + 0.5*(v(o1p) - v(o1n))
 lvg1p   vgd1p y1p   1e15
 lvg1n   vgd1n y1n   1e15
-bcm1    cmd1  0     v = v(nb) + 0.5*(v(o1p) + v(o1n)) - v(vcm)
+bcm1    cmd1  0     v = max(v(nb) + 0.5*(v(o1p) + v(o1n)) - v(vcm), 0)
 lcm1    cmd1  cmc1  1e15
 
 * ============================================================================
@@ -105,7 +108,7 @@ bvg2p   vgd2p 0     v = v(vcmi) + 0.5*(v(o2n) - v(o2p))
 bvg2n   vgd2n 0     v = v(vcmi) + 0.5*(v(o2p) - v(o2n))
 lvg2p   vgd2p y2p   1e15
 lvg2n   vgd2n y2n   1e15
-bcm2    cmd2  0     v = v(nb) + 0.5*(v(o2p) + v(o2n)) - v(vcm)
+bcm2    cmd2  0     v = max(v(nb) + 0.5*(v(o2p) + v(o2n)) - v(vcm), 0)
 lcm2    cmd2  cmc2  1e15
 
 * ============================================================================

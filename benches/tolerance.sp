@@ -9,9 +9,11 @@
 .param rtol   = 1e-4
 .param ttol   = 7
 .param tmax   = 1u
+.param ctol   = 1e-14
 .csparam rtol = {rtol}
 .csparam ttol = {ttol}
 .csparam tmax = {tmax}
+.csparam ctol = {ctol}
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -46,7 +48,7 @@ cdout  dout  0     100f
 
 .control
 set num_threads=1
-option reltol=$&rtol trtol=$&ttol
+option reltol=$&rtol trtol=$&ttol chgtol=$&ctol
 set wr_singlescale
 set wr_vecnames
 save dout clk inp inn vrefp vrefn xmod.ph2d xmod.y1p xmod.y1n xmod.y2p

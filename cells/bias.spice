@@ -12,9 +12,6 @@ xrnb  ibias  nb  vssa  sky130_fd_pr__res_high_po  w=0.35  l=10
 
 * PMOS reference, 25 nA
 * Cascoded, so the reference current and pb do not move with the supply.
-* The PMOS unit on pb is W = 4 um, L = 4 um. The width doubles the output
-* sources' matching area and lowers VSG by about 25 mV, so pb sits above
-* the gate voltage the PMOS cascodes need.
 xpbn   pbs    nb    vssa  vssa  sky130_fd_pr__nfet_01v8      w=2.5   l=4   nf=1  m=2  mult=2  as=0.725   ad=0.725   ps=5.58  pd=5.58
 xpbc   pb     nc    pbs   vssa  sky130_fd_pr__nfet_01v8_lvt  w=2     l=1   nf=1       as=0.58    ad=0.58    ps=4.58  pd=4.58
 * Start-up: the cascode's gate nc comes from pb, so pb at vdda with nc at 0
@@ -23,22 +20,22 @@ xpbc   pb     nc    pbs   vssa  sky130_fd_pr__nfet_01v8_lvt  w=2     l=1   nf=1 
 * follows the supply and would carry ripple into nc.
 xstart1 vdda  pb    stk   vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=10  nf=1       as=0.1218  ad=0.1218  ps=1.42  pd=1.42
 xstart2 stk   pb    nc    vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=10  nf=1       as=0.1218  ad=0.1218  ps=1.42  pd=1.42
-xpbd   pb     pb    vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=4     l=4   nf=1  m=2  mult=2  as=1.16    ad=1.16    ps=8.58  pd=8.58
+xpbd   pb     pb    vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2     l=4   nf=1  m=2  mult=2  as=0.58    ad=0.58    ps=4.58  pd=4.58
 
 * NMOS cascode bias, 12.5 nA
 * A narrow regular-VT diode against the wide lvt cascodes leaves about
 * 160 mV on the folding sinks, and the two flavours track over corners.
 * Cascoded, so nc does not follow the supply.
-xncp   ncs    pb    vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=4     l=4   nf=1  m=1  mult=1  as=1.16    ad=1.16    ps=8.58  pd=8.58
+xncp   ncs    pb    vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2     l=4   nf=1  m=1  mult=1  as=0.58    ad=0.58    ps=4.58  pd=4.58
 xncc   nc     pc    ncs   vdda  sky130_fd_pr__pfet_01v8_lvt  w=1     l=1   nf=1       as=0.29    ad=0.29    ps=2.58  pd=2.58
 xncd   nc     nc    vssa  vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=4   nf=1       as=0.1218  ad=0.1218  ps=1.42  pd=1.42
 
 * PMOS cascode bias, 12.5 nA
-* A narrow diode at the longest binned length against the short cascodes
-* leaves 180 to 240 mV on the output sources.
+* A narrow long diode against the wide cascodes leaves about 150 mV on the
+* output sources.
 xpcn   pcs    nb    vssa  vssa  sky130_fd_pr__nfet_01v8      w=2.5   l=4   nf=1  m=1  mult=1  as=0.725   ad=0.725   ps=5.58  pd=5.58
 xpcc   pc     nc    pcs   vssa  sky130_fd_pr__nfet_01v8_lvt  w=1     l=1   nf=1       as=0.29    ad=0.29    ps=2.58  pd=2.58
-xpcd   pc     pc    vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=20  nf=1       as=0.1218  ad=0.1218  ps=1.42  pd=1.42
+xpcd   pc     pc    vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=8   nf=1       as=0.1218  ad=0.1218  ps=1.42  pd=1.42
 
 * Input common-mode replica, 50 nA
 * Two of the three fingers of one input device, with its well on its
@@ -47,7 +44,7 @@ xpcd   pc     pc    vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=20  nf=1 
 * density (seven units on three fingers), which leaves the pair's source
 * 5 to 6 mV above its wells, far short of junction conduction, and saves
 * the 37 nA of a full copy.
-xcmis  vcmi   pb    vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=4     l=4   nf=1  m=4  mult=4  as=1.16    ad=1.16    ps=8.58  pd=8.58
+xcmis  vcmi   pb    vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2     l=4   nf=1  m=4  mult=4  as=0.58    ad=0.58    ps=4.58  pd=4.58
 xcmir  vssa   vssa  vcmi  vcmi  sky130_fd_pr__pfet_01v8_lvt  w=20    l=20  nf=2       as=2.9     ad=5.8     ps=20.58 pd=41.16
 
 * Decoupling

@@ -20,13 +20,14 @@ xinn    foldp  vssa  tail   inn   sky130_fd_pr__pfet_01v8_lvt  w=30   l=20  nf=3
 * bins do not scale current with total width across a bin edge.
 * No more units than its current needs, because the tail's mismatch is
 * common to both sides and makes no offset, while its gate area loads pb.
-* 14 units give 175 nA by ratio and 148 nA at tt, because the pb mirror
+* 14 units give 175 nA by ratio and 146 nA at tt, because the pb mirror
 * runs about 15 % under ratio.
-xtail   tailc  pb    vddt   vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=14  mult=14  as=1.16    ad=1.16    ps=8.58   pd=8.58
-* Cascoded at the output cascodes' density, so tailc sits where srcp does.
+xtail   tailc  pb    vddt   vdda  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4   nf=1  m=14  mult=14  as=0.58    ad=0.58    ps=4.58   pd=4.58
+* Cascoded at the output cascodes' density (25 nA per 4 um), so tailc sits
+* where srcp does.
 * Without it the tail's own output resistance turns supply ripple into tail
 * current, and the pair's mismatch turns that into a differential error.
-xtailc  tail   pc    tailc  vdda  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.6 nf=1  m=7   mult=7   as=0.1218  ad=0.1218  ps=1.42   pd=1.42
+xtailc  tail   pc    tailc  vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=1   nf=2  m=7   mult=7   as=1.16    ad=0.58    ps=9.16   pd=4.58
 
 * Folding sinks
 * Three units in series, 18 wide, so each side carries six units of
@@ -54,26 +55,22 @@ xcasnp  outp   nc    foldp  vssa  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1   nf=1
 xcasnn  outn   nc    foldn  vssa  sky130_fd_pr__nfet_01v8_lvt  w=4    l=1   nf=1                 as=1.16    ad=1.16    ps=8.58   pd=8.58
 
 * PMOS cascodes
-* Narrow and short, so their VSG sits close to the pb diode's and the pc
-* diode alone sets 180 to 240 mV on the output sources. A cascode gate
-* taken from pb then drops the sources out of saturation, and the short
-* length keeps that fault visible as a loss of gain.
-xcaspp  outp   pc    srcp   vdda  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.6 nf=1                 as=0.1218  ad=0.1218  ps=1.42   pd=1.42
-xcaspn  outn   pc    srcn   vdda  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.6 nf=1                 as=0.1218  ad=0.1218  ps=1.42   pd=1.42
+xcaspp  outp   pc    srcp   vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=1   nf=2                 as=1.16    ad=0.58    ps=9.16   pd=4.58
+xcaspn  outn   pc    srcn   vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=1   nf=2                 as=1.16    ad=0.58    ps=9.16   pd=4.58
 
 * Output sources, 25 nA each
-* Four pb units in series, eight wide (512 um2 a side), because their
+* Four pb units in series, eight wide (256 um2 a side), because their
 * current mismatch reaches the input through the body gm. Their current is
 * held to about a third of the pair's for the same reason. Series copies
 * keep the ratio to the pb diode inside the unit's bin.
-xsrcp1  srcp   pb    sp3    vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=8   mult=8   as=1.16    ad=1.16    ps=8.58   pd=8.58
-xsrcp2  sp3    pb    sp2    vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=8   mult=8   as=1.16    ad=1.16    ps=8.58   pd=8.58
-xsrcp3  sp2    pb    sp1    vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=8   mult=8   as=1.16    ad=1.16    ps=8.58   pd=8.58
-xsrcp4  sp1    pb    vdda   vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=8   mult=8   as=1.16    ad=1.16    ps=8.58   pd=8.58
-xsrcn1  srcn   pb    sn3    vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=8   mult=8   as=1.16    ad=1.16    ps=8.58   pd=8.58
-xsrcn2  sn3    pb    sn2    vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=8   mult=8   as=1.16    ad=1.16    ps=8.58   pd=8.58
-xsrcn3  sn2    pb    sn1    vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=8   mult=8   as=1.16    ad=1.16    ps=8.58   pd=8.58
-xsrcn4  sn1    pb    vdda   vdda  sky130_fd_pr__pfet_01v8_lvt  w=4    l=4   nf=1  m=8   mult=8   as=1.16    ad=1.16    ps=8.58   pd=8.58
+xsrcp1  srcp   pb    sp3    vdda  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4   nf=1  m=8   mult=8   as=0.58    ad=0.58    ps=4.58   pd=4.58
+xsrcp2  sp3    pb    sp2    vdda  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4   nf=1  m=8   mult=8   as=0.58    ad=0.58    ps=4.58   pd=4.58
+xsrcp3  sp2    pb    sp1    vdda  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4   nf=1  m=8   mult=8   as=0.58    ad=0.58    ps=4.58   pd=4.58
+xsrcp4  sp1    pb    vdda   vdda  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4   nf=1  m=8   mult=8   as=0.58    ad=0.58    ps=4.58   pd=4.58
+xsrcn1  srcn   pb    sn3    vdda  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4   nf=1  m=8   mult=8   as=0.58    ad=0.58    ps=4.58   pd=4.58
+xsrcn2  sn3    pb    sn2    vdda  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4   nf=1  m=8   mult=8   as=0.58    ad=0.58    ps=4.58   pd=4.58
+xsrcn3  sn2    pb    sn1    vdda  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4   nf=1  m=8   mult=8   as=0.58    ad=0.58    ps=4.58   pd=4.58
+xsrcn4  sn1    pb    vdda   vdda  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4   nf=1  m=8   mult=8   as=0.58    ad=0.58    ps=4.58   pd=4.58
 
 * Estimated wire loads
 * The input entries also cover each well's junction to the substrate,

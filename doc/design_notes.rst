@@ -506,14 +506,145 @@ one, because of feedthrough through the well capacitance, and the run was
 refused. ``ota_ac`` now prints the gain times the -3 dB frequency as
 ``ugf_hz``.
 
+4.22 OTA sized for offset with series stacks
+---------------------------------------------
+
+The OTA was sized again for offset, with the large area kept where it makes
+offset and off the bias line that must start. Each input device is 600 um2
+(three 10 um fingers, L = 20 um). The output sources are four pb units in
+series, eight wide (256 um2 a side), and carry 25 nA, a third of the pair's
+current, so their current mismatch weighs less against the body gm. The
+fixed folding sinks are three nb units in series, 18 wide (540 um2 a side).
+Series copies keep every mirrored device an m= copy of its unit. The tail
+(14 units, 146 nA at tt) and the CMFB sinks stay small, because the tail's
+mismatch is common to both sides. ``ota_ac`` at tt with 30 samples reads a
+worst raw offset of 5.8 mV (sample 8, mean 3.1 mV), with 57.7 to 59.3 dB of
+gain. The failed steps on the way are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Cause and fix
+   * - NMOS cascodes as two 2 um fingers
+     - operating point stopped (Pclm not positive, nlowvt bin 21)
+     - the bin's model is invalid there; one 4 um finger
+   * - Input 450 um2, three-high sources, two-high sinks, 12-unit tail
+     - 8.3 mV worst of 30
+     - too little margin; larger input and deeper stacks
+   * - CMFB sinks stacked to four times their area
+     - CMFB bandwidth 1.5 kHz, offset 10.1 mV worst
+     - their gate divides against the 20 fF sense capacitors; left at two
+       single units
+   * - 12-unit tail with 600 um2 inputs
+     - first loop 18.3 kHz at ff_hot, CMFB sinks starved at 8 nA
+     - 14 units
+   * - pb unit widened to W = 4 um, PMOS cascodes W = 0.42 um, L = 0.6 um,
+       pc diode L = 20 um
+     - 6.4 mV worst of 30, start-up 1907 us at ss_cold, 180 to 240 mV on the
+       output sources
+     - withdrawn (section 4.23); W = 2 um unit, first-cut cascodes and pc
+       diode
+
+The second integrator's loop bandwidth fell from 42 to 25 kHz with the
+larger input wells, and the first stays at 20 to 22 kHz. The OTA draws
+191 nA at tt and 202 nA at ff_hot, and the whole modulator 0.54 to 0.72 uA.
+
+4.23 Planted cascode-gate fault no longer caught
+-------------------------------------------------
+
+The planted fault ``tests/faults/ota_cascode_gate.patch`` ties the PMOS
+cascode gates to pb. With the stacked 25 nA output sources the patched OTA
+still reads 43.8 to 47.1 dB (``ota_ac`` at the three corners, patch applied
+to a copy), above the 38 dB of ``ota_gain``, because the long stacks stay
+nearly saturated on the voltage the fault leaves them and the CMFB takes up
+the rest. A narrow, short cascode with a longer pc diode restored the catch
+(36.9 dB at tt), but it moved the output sources to 180 to 240 mV, which
+costs output swing at ss_cold, and added pb gate area that slowed the bias
+start-up at ss_cold to 1907 us, against 1720 us with the sizes kept
+(``startup`` at ss_cold). The design is not changed so that a test catches
+a fault, so those sizes were withdrawn. The fault stays in
+the configuration, with its patch context updated, as a listed miss in
+signoff/pending.
+
+4.24 DOUT glitches, second round
+--------------------------------
+
+Saved internal nodes of the whole modulator at tt showed that the flips
+after a rising CLK edge (class 2 of section 4.18) are a simulator effect.
+At 187.68 us several unrelated latches change state in one accepted 15 ns
+step that follows a 46 ns step: the SR latch flips with both inputs at 0 V,
+and the chopper divider's slave node goes from 0 to 0.97 V while its keeper
+is on. The only node moving is the slow ph1 delay node, crossing its
+buffer's threshold. The latch nodes hold a few fF, so a full flip moves
+less charge than ngspice's charge tolerance (chgtol = 1e-14 C times
+trtol = 7), and the step is not rejected. This also fits the divider slips
+of section 4.20. The late decisions (class 1) are real: in the modulator at
+tt the comparator takes 51 ns from strobe to DOUT at the median, 72 ns at
+the 90th percentile and 155 ns at worst (8 uV input), against 149 ns from
+strobe to ph2d. The attempts are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Cause and fix
+   * - Delay resistor of L = 30 um for a longer ph1d-to-ph2 gap
+     - no model for that length
+     - two slow-rise stages in series (18 and 12 um)
+   * - Strobe held high from the decision until the next falling edge
+     - 38 (tt), 34 (ss_cold) and 2 (ff_hot) glitches in ``tolerance``
+     - an undecided StrongARM stays balanced while the summer resets, then
+       decides at the ph1 edge; withdrawn
+   * - Comparator input pair L = 0.15 um
+     - slower (104 ns at 1 mV, tt), no decision at ss_cold
+     - withdrawn
+   * - LVT regenerative PMOS of 0.84 um by 0.35 um
+     - slower start of each decision
+     - 0.42 um by 0.35 um
+   * - LVT regenerative pair, strobe a few gates after ph1d, 18 + 12 um
+       ph2 delay, 25 fF on the divider nodes
+     - 1 glitch at tt (second clock, exactly equal inputs), 43 at ss_cold
+       (class 2); ``clkgen_tran`` at ff_hot missed a toggle
+     - class 1 fixed for normal inputs; class 2 remains
+   * - ``chgtol`` = 1e-16 and 1e-17 in ``tolerance`` (tt and ss_cold)
+     - no run finished 320 clocks in 40 minutes, against 14 minutes at the
+       default
+     - too slow for the CPU budget; stopped
+   * - The candidate above with a MIM load of about 100 fF on the
+       comparator's q and qb and on the divider's four latch nodes, so that
+       a flip moves more charge than the tolerance
+     - 7 (tt) and 6 (ss_cold) glitches in ``tolerance`` at rtol = 1e-3; loop
+       residual 9.3e-3 and 1.2e-2 FS, ten times that of the cells kept
+     - withdrawn
+   * - The same with about 200 fF
+     - 4 and 4 glitches; residual 1.05e-2 and 1.74e-2 FS
+     - withdrawn; the glitch rows stay in signoff/pending
+
+4.25 OTA bench operating point with the bias off
+------------------------------------------------
+
+``ota_ac`` at the crossing ss 0.9 V 70 C with high passives read no loop
+crossing: 12 dB of gain and 0.07 nA in the tail. The operating point had
+nb at -0.64 V. The bench's ideal common-mode holder sets cmc to
+nb + vocm - vcm and could drive it to -0.8 V, where the CMFB's off lvt
+switches conduct and pull nb below ground, a state the switched-capacitor
+CMFB cannot reach, because its capacitors hold cmc. The whole modulator at
+the same crossing starts (``startup``, 969 us). The holder's output is now
+held at or above 0 V in ``ota_ac`` and ``cmfb_loop``, and the bias then
+comes up with 149 nA in the tail and 57.9 dB of gain.
+
 5. Mismatch
 ===========
 
 The ``mismatch`` make target runs 30 fixed-seed samples of ``ota_ac`` and
-``psrr`` at tt. Only the ``ota_ac`` half was run, as the ``ota_offset`` row
-of the sign-off run (``signoff sim signoff/ponsig.toml ota_ac --corner tt
---samples 30``), with the results in the table below. The 30 ``psrr``
-samples were not run. Every figure is from the schematic.
+``psrr`` at tt. The figures below are from ``make mismatch JOBS=5``
+(``signoff sim signoff/ponsig.toml ota_ac psrr --corner tt --samples 30 -j
+5 --out build/mismatch``), on the schematic with the cells of this
+revision and the sign-off tolerance (reltol = 1e-3, default chgtol). Sigma
+is the spread over the 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -523,41 +654,152 @@ samples were not run. Every figure is from the schematic.
      - Range
      - Sigma
    * - Raw offset, larger of the two OTAs
-     - 34.3 mV (sample 12)
-     - 4.6 to 34.3 mV
-     - 8.2 mV (of the larger magnitude)
+     - 5.81 mV (sample 8)
+     - 0.68 to 5.81 mV
+     - 1.46 mV (of the larger magnitude)
    * - Raw offset, first integrator's OTA, signed
-     - 34.3 mV
-     - -32.1 to 34.3 mV
-     - 16.8 mV
+     - -5.81 mV
+     - -5.81 to 4.81 mV
+     - 2.96 mV
    * - Raw offset, second integrator's OTA, signed
-     - 28.3 mV
-     - -22.8 to 28.3 mV
-     - 13.9 mV
-   * - DC gain
-     - 45.3 dB
-     - 45.3 to 47.5 dB
-     - 0.6 dB
+     - 5.61 mV
+     - -5.52 to 5.61 mV
+     - 2.65 mV
+   * - DC gain, lower of the two OTAs
+     - 57.7 dB
+     - 57.7 to 59.3 dB
+     - 0.47 dB
    * - Loop phase margin
-     - 89.0 deg
-     - 89.0 to 89.1 deg
-     - 0.04 deg
+     - 86.7 deg
+     - 86.7 to 87.0 deg
+     - 0.07 deg
+   * - First-integrator PSRR
+     - 26.1 dB (sample 2)
+     - 26.1 to 67.2 dB
+     - 11.2 dB
+   * - Channel PSRR
+     - 20.3 dB (sample 2)
+     - 20.3 to 57.2 dB
+     - 9.3 dB
+   * - Floor of the PSRR record
+     - 23.8 dB (sample 9)
+     - 23.8 to 91.2 dB
+     - 21.6 dB
 
-23 of the 30 samples miss the 10 mV limit. The PSRR figures of the sign-off
-run's nine samples (three a corner) are 13.5 to 34.4 dB for the first
-integrator and 10.8 to 29.6 dB for the channel, and none is a result,
-because their floors read 12.0 to 31.4 dB against 65 dB. Without mismatch
-the same record reads 56.0 to 89.3 dB for the first integrator. The
-chopped DC mean with mismatch (``dc_mean_mismatch``, three samples at tt)
-reads 0.78 % FS in every sample, the ideal loop's end-state term, so the
-first OTA's offset no longer reaches it.
+Every sample meets the 10 mV offset limit and the gain and phase rows. 15
+of the 30 samples read under 45 dB of first-integrator PSRR, 24 under 45 dB
+of channel PSRR, and 23 have a floor under the 65 dB that makes a figure a
+result; none of the PSRR figures is therefore a result. The samples whose
+floor reaches 65 dB (4, 5, 6, 15, 19, 20 and 22) read 26.7 to 55.1 dB for
+the first integrator. The floor and the spread come from slips of the
+chopper's phase (section 4.26).
 
 6. Crossings
 ============
 
 The ``crossings`` make target runs ``ota_ac``, ``cmfb_loop``,
 ``clkgen_tran``, ``comparator_tran``, ``bootswitch_tran``, ``junction``,
-``supply`` and ``startup`` at the four crossings of ``studies/crossings.toml``
-(ff 0.9 V 70 C with low passives, ss 0.9 V 70 C with high passives, ss 0.9 V
-0 C with low passives, ff 1.1 V 0 C with high passives). It has not been run
-yet, and it stands in signoff/pending.
+``supply`` and ``startup`` once, without mismatch, at the four crossings of
+``studies/crossings.toml``: ff 0.9 V 70 C with low passives (ff_low_hot),
+ss 0.9 V 70 C with high passives (ss_low_hot_high), ss 0.9 V 0 C with low
+passives (ss_low_cold_low) and ff 1.1 V 0 C with high passives
+(ff_high_cold_high). The table below is from ``make crossings JOBS=4``
+(``signoff sim studies/crossings.toml ota_ac cmfb_loop clkgen_tran
+comparator_tran bootswitch_tran junction supply startup --corner
+ff_low_hot,ss_low_hot_high,ss_low_cold_low,ff_high_cold_high --samples 0 -j
+4 --out build/crossings``), on the schematic with the cells of this
+revision. The junction figure is the larger of its 0 C and 70 C runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (row, limit)
+     - ff_low_hot
+     - ss_low_hot_high
+     - ss_low_cold_low
+     - ff_high_cold_high
+   * - OTA gain, dB (``ota_gain``, at least 38)
+     - 49.1
+     - 57.9
+     - 59.0
+     - 58.7
+   * - Integrator loop phase margin, deg (``ota_loop_pm``, at least 60)
+     - 86.7
+     - 86.6
+     - 87.2
+     - 87.2
+   * - CMFB phase margin, deg (``cmfb_pm``, at least 60)
+     - 86.5
+     - 86.8
+     - 87.0
+     - 87.0
+   * - Clock non-overlap, ns (``clock_gap``, at least 20)
+     - 202
+     - 346
+     - 1199
+     - 59.8
+   * - Comparator, 1 mV: delay in ns, sign (``comparator_sign``)
+     - 17.2, right
+     - 42.6, right
+     - 155.7, right
+     - 20.1, right
+   * - Peak bootstrapped gate, V (``boot_gate``, at most 1.8)
+     - 1.602
+     - 1.613
+     - 1.605
+     - **1.804, missed**
+   * - Largest voltage across a bootstrap device, V (``boot_stress``, at
+       most 1.8)
+     - 1.602
+     - 1.613
+     - 1.605
+     - **1.805, missed**
+   * - Gate drive at a 0.75 V input, V (``boot_drive``, at least 0.86)
+     - **0.851, missed**
+     - 0.862
+     - **0.855, missed**
+     - 1.053
+   * - Sampling error, % (``boot_settle``, at most 0.1)
+     - 0.0012
+     - 0.00002
+     - 0.00004
+     - 0.00002
+   * - Input switch leakage, pA (``boot_leak``, at most 16)
+     - 2.84
+     - 1.44
+     - 0.76
+     - 0.77
+   * - Junction current over tail current, % (``junction``, at most 1)
+     - 0.00016
+     - 0.00043
+     - 0.00019
+     - 0.00018
+   * - Supply current, uA (``supply``, at most 2; stretch 1.2)
+     - 0.659
+     - 0.575
+     - 0.542
+     - 0.582
+   * - Clock generator current, nA (budget 20 nA at tt)
+     - 69.4
+     - 18.0
+     - 16.6
+     - 20.7
+   * - Start-up, us (``startup``, at most 2000)
+     - 844
+     - 969
+     - 1595
+     - 1406
+
+Three bootstrap rows are missed at the crossings and stay listed here and in
+signoff/pending with their figures. The boost is a charge share of the
+bootstrap capacitor onto the switch's gate, so the gate sits at the input
+plus a fraction of the supply that the capacitor ratio sets. Meeting 1.8 V
+at ff 1.1 V and 0.86 V of drive at 0.9 V together needs that fraction
+between 0.9545 and 0.9556, while the gate's parasitic load moves it from
+0.946 to 0.957 over the crossings, so no capacitor size meets both; a
+clamped or regulated boost would be needed. The clock generator draws 69 nA
+at ff_low_hot, mostly leakage at 70 C, above its 20 nA budget at tt; the
+supply row is still met there. No other figure moved out of its limit.
+
+The first ``ota_ac`` run at ss_low_hot_high found no operating point with
+the bias on (section 4.25); the table is from the mended bench.

@@ -78,17 +78,21 @@ ready input yet. The study was not repeated on the final cells.
 The first cut had measured 0.4 s a clock at reltol = 1e-3 and 1.7 s at
 1e-4. The PSRR record runs at 1e-3 too, because its floor there was 85.6 dB
 at tt against 65 dB needed, and 1e-4 cost three times the CPU for a floor
-within 0.3 dB on a mismatch sample.
+within 0.3 dB on a mismatch sample. The charge tolerance (chgtol) was tried
+at 1e-15 to 1e-17 on the PSRR record and at 1e-15 on the tolerance study;
+it does not remove the chopper slips or the DOUT glitches, and no setting
+was shown converged (section 4.26), so every deck keeps the default.
 
 2. Sign-off run
 ===============
 
-The whole run of ``signoff run signoff/ponsig.toml`` on the chopped
-schematic took 28 min of wall time on 8 cores and 186 CPU-minutes (user
-time, from ``time``), against a budget of 150 CPU-minutes and an aim of 30
-minutes of wall time. The CPU budget is therefore missed and is listed in
-signoff/pending. The run time of each bench, summed over its runs from the
-start and end of each run's files, is given in the table below.
+The whole run of ``signoff run signoff/ponsig.toml`` on the schematic of
+this revision took 21 min 53 s of wall time on 8 cores and 136 CPU-minutes
+of user time (8179 s, from ``/usr/bin/time``), within the budget of 150
+CPU-minutes and the aim of 30 minutes of wall time. For its first ten
+minutes one or two single-thread ngspice runs of the PSRR study shared the
+machine. The run time of each bench, summed over its runs from the start
+and end of each run's files, is given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -98,37 +102,36 @@ start and end of each run's files, is given in the table below.
      - Seconds
    * - ``mod_dc`` (two 320-clock records a run)
      - 6
-     - 4562
+     - 3877
    * - ``psrr`` (168 clocks, with mismatch)
      - 9
-     - 2228
-   * - ``junction``
-     - 6
-     - 1669
+     - 2326
    * - ``mod_tone`` (1088 clocks)
      - 1
-     - 1212
+     - 957
    * - ``psrr_nominal``
      - 3
-     - 829
+     - 728
+   * - ``junction``
+     - 6
+     - 339
    * - ``startup``
      - 3
-     - 257
+     - 240
    * - all others
-     - 51
-     - 426
+     - 49
+     - 406
 
-The committed tree then passed ``.ci/run`` on a clean clone (pytest and the
-whole sign-off run, ending in SIGNOFF OPEN) in 23 min 53 s of wall time and
-162 CPU-minutes of user time, also over the budget.
-
-The runs shared the 8 cores, so each clock took about 1.2 s in ``mod_dc``
-against 0.86 s in the tolerance study. The junction bench became slower
-once the choppers sat between the virtual grounds and the wells. The next
-steps are fewer settling clocks in ``mod_dc`` and a coarser maximum step in
-``junction``, each to be shown by a run that the figure does not move.
-The run ends in SIGNOFF OPEN while the rows and parts in signoff/pending
-stand.
+The earlier run of the same configuration took 28 min and 186
+CPU-minutes. Most of the saving is the junction bench (1669 s before),
+whose DC sweep now spans only the kick's forward bias of the wells: the
+figures were unchanged (0.000092 % at tt, 0.00017 % at ss_cold, 0.000051 %
+at ff_hot, on the cells of that moment), and a run takes about 76 s
+instead of 400 s. The clean-clone time of ``.ci/run`` is given in the
+README's results section. This run ended in SIGNOFF FAIL, because
+``psrr_systematic`` read 41.9 dB at ss_cold and was not yet in
+signoff/pending; it stands there now (section 4.26), and the run ends in
+SIGNOFF OPEN while the rows and parts in signoff/pending stand.
 
 3. Budgets
 ==========
@@ -635,6 +638,71 @@ CMFB cannot reach, because its capacitors hold cmc. The whole modulator at
 the same crossing starts (``startup``, 969 us). The holder's output is now
 held at or above 0 V in ``ota_ac`` and ``cmfb_loop``, and the bias then
 comes up with 149 nA in the tail and 57.9 dB of gain.
+
+4.26 Chopper phase slips in the PSRR record
+-------------------------------------------
+
+With mismatch, the floor of most PSRR samples stays under 65 dB (section 5).
+The first integrator's two-clock error pattern switches between two levels
+(for example +146.6 and -35 mFS in the pair difference of sample 2 at tt)
+and back, one to five times a record. Saving the divider's nodes in sample
+2 showed why: the chop signal fails to toggle on some clocks, because a
+divider node changes state outside its phase. At the default charge
+tolerance the master node went from 0 to 0.95 V in one accepted 4 ns step
+at the rising edge of ph1, while its keeper was on and its input gate off.
+At chgtol = 1e-16 and 1e-17 the slave node instead went from 1 V to 0 at the
+rising edge of ph2 in one accepted 2.3 ns step, again with its keeper on and
+its input gate off. No path in the circuit can move either node there, and
+the clocks on which it happens move with the tolerance, so the slips are
+taken to be solutions that ngspice accepts on nodes of a few fF, not a
+circuit fault. The attempts, all on sample 2 at tt (seed 2), are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Cause and fix
+   * - chgtol = 1e-15 in the PSRR deck
+     - no slip before the ripple (floor 77.8 dB), slips on clocks 120, 132,
+       138 and 145 in the ripple; 39.4 dB, about 1.8 times the CPU
+     - not converged
+   * - chgtol = 1e-16
+     - floor 75.5 dB, five slips in the ripple; 31.6 dB, about 2.8 times the CPU
+     - not converged: the figure moved 7.8 dB
+   * - chgtol = 1e-17
+     - a slip on clock 93, before the ripple; floor 31.3 dB
+     - a tighter charge tolerance does not remove the flips
+   * - A MIM load of about 100 fF on each of the divider's four latch
+       nodes, so that a flip moves far more charge than the tolerance
+     - no slip at the default tolerance or at 1e-15; first-integrator PSRR
+       59.2 and 50.9 dB, but the channel figure 18.6 dB, because y1 drifts
+       by 0.7 mFS a clock and y2 ramps to -0.5 FS over the record
+     - the slower divider edges moved the first integrator's DC error;
+       not taken, cause not found yet
+   * - The same with about 20 fF on each node
+     - slips on clocks 91, 110 and 153 at the default tolerance; 37.5 dB,
+       floor 28.1 dB
+     - too little charge; not taken
+
+The same record without mismatch (seed 2, ``MC_MM_SWITCH`` = 0, default
+tolerance) slips on 13 of its 168 clocks with the cells kept, and still
+reads 74.5 dB and 63.6 dB for the channel, because without mismatch the
+chopped error pattern is nearly zero and a slip moves little. With the
+100 fF loads it has no slip, and reads 51.3 dB for the first integrator and
+15.6 dB for the channel, with a channel floor of 22.9 dB. So the systematic
+figures printed so far (``psrr_nominal``) come from a record whose chopper
+slips, and a divider that toggles on every clock shows a DC error in the
+first integrator that makes y2 ramp. Finding that error is the next step
+for the PSRR rows.
+
+The ``tolerance`` study was also run at chgtol = 1e-15 (reltol = 1e-3,
+tt and ss_cold, ``signoff sim signoff/ponsig.toml tolerance --corner
+tt,ss_cold --at rtol=1e-3 --at ctol=1e-15``): residual 6.4e-4 and 1.2e-3 FS,
+and 7 and 30 DOUT changes outside the decision window, so the tolerance
+does not remove the glitches either. The PSRR rows and the glitch rows stay
+in signoff/pending.
 
 5. Mismatch
 ===========

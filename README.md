@@ -44,35 +44,43 @@ the design, with the worst figure over the corners (tt, ss_cold at 0.9 V and
 
 | Row | Limit | Worst figure | Where | Bench | Status |
 |---|---|---|---|---|---|
-| SNDR in 250 Hz, -4 dBFS 78.125 Hz tone, 1024 clocks | at least 50 dB | 55.5 dB | tt | mod_tone | met |
-| OTA DC gain | at least 38 dB | 42.7 dB | ff_hot | ota_ac | met |
-| Integrator loop phase margin | at least 60 deg | 89.1 deg | ff_hot | ota_ac | met |
-| CMFB loop phase margin, both integrators, both phases | at least 60 deg | 87.3 deg | ff_hot | cmfb_loop | met |
-| First-integrator PSRR at 250 Hz, chopped, three mismatch samples | at least 45 dB | 13.5 dB | ff_hot, sample 2 | psrr | missed, pending |
-| Channel PSRR at 250 Hz, both integrators, three mismatch samples | at least 45 dB | 10.8 dB | ff_hot, sample 2 | psrr | missed, pending |
-| Floor of the PSRR record, as a rejection | at least 65 dB | 12.0 dB | ff_hot, sample 2 | psrr | missed, pending |
-| First-integrator PSRR without mismatch | at least 45 dB | 56.0 dB | ss_cold | psrr_nominal | met |
-| Raw OTA offset, worst of 30 samples | at most 10 mV | 34.3 mV | tt, sample 12 | ota_ac | missed, pending |
-| Input-well junction current over tail current, worst kick | at most 1 % | 0.00017 % | ss_cold, 70 C | junction | met |
-| DC mean error at +/- half scale, 256 clocks | at most 2 % FS | 0.78 % FS | ss_cold | mod_dc | met |
-| DC mean error with mismatch, three samples | at most 2 % FS | 0.78 % FS | tt, sample 2 | mod_dc | met |
-| DOUT changes outside the decision window, DC records | none | 27 | ss_cold | mod_dc | missed, pending |
-| DOUT changes outside the decision window, tone record | none | 17 | tt | mod_tone | missed, pending |
-| Supply current, VDDA and VDDD | at most 2 uA (stretch 1.2 uA) | 0.51 uA | tt | supply | met |
-| Power-up to settled common modes and running bitstream | at most 2000 us | 1532 us | ss_cold | startup | met |
+| SNDR in 250 Hz, -4 dBFS 78.125 Hz tone, 1024 clocks | at least 50 dB | 56.6 dB | tt | mod_tone | met |
+| OTA DC gain | at least 38 dB | 50.1 dB | ff_hot | ota_ac | met |
+| Integrator loop phase margin | at least 60 deg | 86.7 deg | ff_hot | ota_ac | met |
+| CMFB loop phase margin, both integrators, both phases | at least 60 deg | 86.4 deg | ff_hot | cmfb_loop | met |
+| First-integrator PSRR at 250 Hz, chopped, three mismatch samples | at least 45 dB | 26.1 dB | tt, sample 2 | psrr | missed, pending |
+| Channel PSRR at 250 Hz, both integrators, three mismatch samples | at least 45 dB | 20.3 dB | tt, sample 2 | psrr | missed, pending |
+| Floor of the PSRR record, as a rejection | at least 65 dB | 28.5 dB | tt, sample 2 | psrr | missed, pending |
+| First-integrator PSRR without mismatch | at least 45 dB | 41.9 dB | ss_cold | psrr_nominal | missed, pending |
+| Raw OTA offset, worst of 30 samples | at most 10 mV | 5.8 mV | tt, sample 8 | ota_ac | met |
+| Input-well junction current over tail current, worst kick | at most 1 % | 0.00043 % | ss_cold, 70 C | junction | met |
+| DC mean error at +/- half scale, 256 clocks | at most 2 % FS | 0.78 % FS | tt | mod_dc | met |
+| DC mean error with mismatch, three samples | at most 2 % FS | 0.78 % FS | tt, sample 1 | mod_dc | met |
+| DOUT changes outside the decision window, DC records | none | 20 | ss_cold | mod_dc | missed, pending |
+| DOUT changes outside the decision window, tone record | none | 16 | tt | mod_tone | missed, pending |
+| Supply current, VDDA and VDDD | at most 2 uA (stretch 1.2 uA) | 0.58 uA | tt | supply | met |
+| Power-up to settled common modes and running bitstream | at most 2000 us | 1720 us | ss_cold | startup | met |
 | Peak bootstrapped gate | at most 1.8 V | 1.779 V | ff_hot | bootswitch_tran | met |
+| Largest voltage across a bootstrap device | at most 1.8 V | 1.780 V | ff_hot | bootswitch_tran | met |
 | Bootstrapped gate drive at 0.75 V input | at least 0.86 V | 0.865 V | ss_cold | bootswitch_tran | met |
 | Input sampling error at the end of ph1d | at most 0.1 % | 0.0012 % | ff_hot | bootswitch_tran | met |
 | Input switch leakage | at most 16 pA | 2.8 pA | ff_hot | bootswitch_tran | met |
 | Clock non-overlap | at least 20 ns | 36 ns | ff_hot | clkgen_tran | met |
 | Comparator sign at +/- 1 mV | correct | correct | every corner | comparator_tran | met |
 
+The whole run took 21 min 53 s of wall time on 8 cores and 136 CPU-minutes
+(design notes, section 2). The planted fault of the OTA's cascode gates is
+no longer caught by the gain row and is listed in signoff/pending. At the
+four corner crossings (design notes, section 6) three bootstrap rows are
+missed, and 30 mismatch samples at tt (section 5) meet the offset row in
+every sample.
+
 The model rows (peak SNDR at the worst corner, agreement with the
 transistors) and the sinc3 rows are not built yet and stand in
 signoff/pending, with the layouts, the remaining planted faults and the
 datasheet. The PSRR and mismatch figures are fixed-seed samples of the
 kit's mismatch models. The unchopped AC PSRR of the first integrator is
-printed beside them (``psrr_unchopped``, 94.2 dB worst without mismatch).
+printed beside them (``psrr_unchopped``, 96.0 dB worst without mismatch).
 
 ## 3. Use
 
@@ -86,7 +94,7 @@ Two commands do all set-up:
 | Command | What it does |
 |---|---|
 | `make run` | Installs the Python packages, then runs the whole modulator at tt with the -4 dBFS tone and prints its figures (about 20 minutes of one core). |
-| `make test` | Installs the Python packages, runs the script tests, then runs `signoff run` whole on each configuration in signoff/ (about 24 minutes on 8 cores and 160 CPU-minutes). |
+| `make test` | Installs the Python packages, runs the script tests, then runs `signoff run` whole on each configuration in signoff/ (about 22 minutes on 8 cores and 140 CPU-minutes). |
 
 `make tolerance`, `make mismatch` and `make crossings` run the studies of the
 design notes outside CI. `make sim BENCH=name CORNER=ss_cold` runs one bench

@@ -694,8 +694,23 @@ chopped error pattern is nearly zero and a slip moves little. With the
 15.6 dB for the channel, with a channel floor of 22.9 dB. So the systematic
 figures printed so far (``psrr_nominal``) come from a record whose chopper
 slips, and a divider that toggles on every clock shows a DC error in the
-first integrator that makes y2 ramp. Finding that error is the next step
-for the PSRR rows.
+first integrator that makes y2 ramp.
+
+The DC error follows from the bench's forced bits. They alternate at half
+the clock rate, and so does chop, so with a divider that never slips the
+DAC step seen inside the choppers has the same sign on every clock, and
+any error of the chopped path that follows the chop state (switch charge,
+settling) adds up instead of cancelling. The same nominal record with the
+100 fF loads read a mean first-integrator error of 2.26 mFS over clocks 31
+to 102 with alternating bits, and 0.16 mFS with bits in a four-clock
+pattern (1100); the cells kept, whose divider slips, read -0.07 and
+0.34 mFS. (The four-clock runs are not PSRR records: the bench's trim
+centres y1 only for alternating bits, so y2 saturated.) The modulator's own
+idle pattern near zero input also alternates, so the same error can appear
+there as an input offset. The next steps for the PSRR rows are a divider
+that does not slip (the loads above, or stronger latches), a PSRR record
+whose bits do not lock to the chop, and a check of the chop rate against
+the modulator's idle pattern.
 
 The ``tolerance`` study was also run at chgtol = 1e-15 (reltol = 1e-3,
 tt and ss_cold, ``signoff sim signoff/ponsig.toml tolerance --corner

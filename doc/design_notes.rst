@@ -127,8 +127,9 @@ CPU-minutes. Most of the saving is the junction bench (1669 s before),
 whose DC sweep now spans only the kick's forward bias of the wells: the
 figures were unchanged (0.000092 % at tt, 0.00017 % at ss_cold, 0.000051 %
 at ff_hot, on the cells of that moment), and a run takes about 76 s
-instead of 400 s. The clean-clone time of ``.ci/run`` is given in the
-README's results section. This run ended in SIGNOFF FAIL, because
+instead of 400 s. A clean-clone ``.ci/run`` of the earlier configuration
+took 23 min 53 s and 162 CPU-minutes; that of this revision is not recorded
+here. This run ended in SIGNOFF FAIL, because
 ``psrr_systematic`` read 41.9 dB at ss_cold and was not yet in
 signoff/pending; it stands there now (section 4.26), and the run ends in
 SIGNOFF OPEN while the rows and parts in signoff/pending stand.

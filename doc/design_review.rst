@@ -128,17 +128,19 @@ the test or run that covers it.
      - Each OTA's raw offset is held at 10 mV for the worst of 30 samples,
        and the model carries both chopped offset terms.
      - ``ota_offset`` row (``ota_ac``, 30 samples at tt) and the
-       ``mismatch`` make target. The first-cut sizes read 34.3 mV worst, and
-       the row stays in signoff/pending.
+       ``mismatch`` make target. The first-cut sizes read 34.3 mV worst; the
+       OTA sized for offset reads 5.8 mV worst (sample 8) in the sign-off
+       run and in ``make mismatch``, so the row is met on the schematic.
    * - C2
      - The unchopped second OTA's ripple conversion reaches the input
        divided by only 2.55 at 250 Hz, which leaves the channel near 40 dB.
      - Medium
      - Both OTAs are chopped with the same phases, and the PSRR bench chains
        integrator2 behind integrator1.
-     - ``psrr_channel`` row, three corners with three samples. It reads
-       10.8 to 29.6 dB with floors below 65 dB, and stays in
-       signoff/pending.
+     - ``psrr_channel`` row, three corners with three samples. The
+       sign-off run reads 20.3 to 43.6 dB, with six of the nine floors
+       below 65 dB, because the chopper divider slips (design notes,
+       section 4.26); the row stays in signoff/pending.
    * - C3
      - Two PSRR records of 192 clocks for each of nine corner-samples added
        58 to 75 CPU-minutes to the 158 of the first cut.

@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/ponsig.toml
 
-.PHONY: setup run test pytest signoff sim tolerance mismatch crossings clean
+.PHONY: setup run test pytest layout signoff sim tolerance mismatch crossings clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -17,6 +17,21 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # ----------------------------------------------------------------------------
+# Layout: GDS of each drawn cell, from its Magic script
+# ----------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := ota cmfb caparray1
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(abspath $<) </dev/null >$*.log 2>&1 \
+	    || { tail -20 $*.log >&2; exit 1; }
+	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
+
+# ----------------------------------------------------------------------------
 # Main run: whole modulator at tt, -4 dBFS tone
 # ----------------------------------------------------------------------------
 run: setup
@@ -25,7 +40,7 @@ run: setup
 # ----------------------------------------------------------------------------
 # Tests: script tests, then every sign-off configuration whole
 # ----------------------------------------------------------------------------
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \

@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/ponsig.toml
 
-.PHONY: setup run test pytest layout signoff sim tolerance mismatch crossings clean
+.PHONY: setup run test pytest layout pictures signoff sim tolerance mismatch crossings clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -14,6 +14,7 @@ MAIN    := signoff/ponsig.toml
 setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not installed" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: signoff is not installed" >&2; exit 1; }
+	@command -v magic   >/dev/null || { echo "setup: magic is not installed" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # ----------------------------------------------------------------------------
@@ -30,6 +31,11 @@ build/layout/%.gds: layout/%.tcl
 	    $(abspath $<) </dev/null >$*.log 2>&1 \
 	    || { tail -20 $*.log >&2; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
+
+# Committed pictures of the drawn cells, made by scripts/layout_png.py
+pictures: layout
+	$(or $(PYTHON_EXE),python3) scripts/layout_png.py $(DRAWN:%=build/layout/%.gds) \
+	    --out doc/images
 
 # ----------------------------------------------------------------------------
 # Main run: whole modulator at tt, -4 dBFS tone

@@ -36,11 +36,4 @@ xscp_n  botp  ph1   cmc   vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=
 xscp_p  botp  ph1b  cmc   vdda  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  as=0.1218  ad=0.1218  ps=1.42  pd=1.42
 xscn_n  botn  ph1   cmc   vssa  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  as=0.1218  ad=0.1218  ps=1.42  pd=1.42
 xscn_p  botn  ph1b  cmc   vdda  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  as=0.1218  ad=0.1218  ps=1.42  pd=1.42
-
-* Estimated wire loads
-cwcmc   cmc   vssa  2f
-cwtopp  topp  vssa  1f
-cwtopn  topn  vssa  1f
-cwbotp  botp  vssa  1f
-cwbotn  botn  vssa  1f
 .ends cmfb

@@ -24,10 +24,12 @@ def render(gds, png, lyp, width):
     if lyp:
         view.load_layer_props(lyp)
     view.max_hier()
-    view.zoom_fit()
 
-    box = view.box()
+    box = view.cellview(0).layout().top_cell().dbbox()
+    box = box.enlarged(0.03 * box.width(), 0.03 * box.height())
     height = max(1, int(round(width * box.height() / box.width())))
+    view.resize(width, height)
+    view.zoom_box(box)
     view.save_image(png, width, height)
 
 

@@ -3,6 +3,8 @@
 * ============================================================================
 * Top plates (c0) face the virtual ground, bottom plates (c1) the switches and
 * the outputs, because the bottom plate carries the larger parasitic.
+* The drawn array also holds a ring of dummy units with both plates on vssa,
+* which LVS drops as shorted devices.
 
 .subckt caparray1 cs_top_a cs_bot_a cs_top_b cs_bot_b ci_top_a ci_bot_a
 + ci_top_b ci_bot_b cg_top_a cg_bot_a cg_top_b cg_bot_b vssa
@@ -55,17 +57,5 @@ xcib15   ci_top_b  ci_bot_b  sky130_fd_pr__cap_mim_m3_1 w=11    l=11
 * 3.42 um square gives 25.5 fF, so g = Cg/Ci1 = 0.0064 against the 3978 fF Ci1.
 xcga     cg_top_a  cg_bot_a  sky130_fd_pr__cap_mim_m3_1 w=3.42  l=3.42
 xcgb     cg_top_b  cg_bot_b  sky130_fd_pr__cap_mim_m3_1 w=3.42  l=3.42
-
-* Estimated wire loads
-* Bottom-plate metal3 to substrate, about 0.035 fF/um2 of plate. Top plates
-* add 4 fF of routing each.
-cwsba   cs_bot_a  vssa      17f
-cwsbb   cs_bot_b  vssa      17f
-cwiba   ci_bot_a  vssa      68f
-cwibb   ci_bot_b  vssa      68f
-cwsta   cs_top_a  vssa      4f
-cwstb   cs_top_b  vssa      4f
-cwita   ci_top_a  vssa      4f
-cwitb   ci_top_b  vssa      4f
 
 .ends caparray1

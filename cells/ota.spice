@@ -5,15 +5,18 @@
 
 * Input pair
 * Each device sits in its own n-well, which is the input, with its gate tied
-* low. The fingers share their inner diffusions to keep the source-well
-* junction small, because a negative kick on the well forward-biases it.
-* 600 um2 a side, because the threshold mismatch of a bulk-driven device
-* reaches the input multiplied by gm/gmb, about three. Fingers of 10 um, so
-* the VCMI replica is two of the same fingers. W/L = 1.5 keeps VSG near
-* 0.44 V at tt and 0.28 V at ff_hot, which still leaves the pair 120 mV of
-* drain-source voltage above the folding nodes.
-xinp    foldn  vssa  tail   inp   sky130_fd_pr__pfet_01v8_lvt  w=30   l=20  nf=3                 as=5.8     ad=5.8     ps=41.16  pd=41.16
-xinn    foldp  vssa  tail   inn   sky130_fd_pr__pfet_01v8_lvt  w=30   l=20  nf=3                 as=5.8     ad=5.8     ps=41.16  pd=41.16
+* low. 600 um2 a side, because the threshold mismatch of a bulk-driven device
+* reaches the input multiplied by gm/gmb, about three. W/L = 1.5 keeps VSG
+* near 0.44 V at tt and 0.28 V at ff_hot, which still leaves the pair 120 mV
+* of drain-source voltage above the folding nodes.
+* Each side is drawn as two halves in separate wells, in the order A B B A
+* (A the inp half), so the two sides share a centroid. A half is two 7.5 um
+* fingers round a shared source, to keep the source-well junction small,
+* because a negative kick on the well forward-biases it.
+xinp1   foldn  vssa  tail   inp   sky130_fd_pr__pfet_01v8_lvt  w=15   l=20  nf=2                 as=2.175   ad=4.35    ps=15.58  pd=31.16
+xinp2   foldn  vssa  tail   inp   sky130_fd_pr__pfet_01v8_lvt  w=15   l=20  nf=2                 as=2.175   ad=4.35    ps=15.58  pd=31.16
+xinn1   foldp  vssa  tail   inn   sky130_fd_pr__pfet_01v8_lvt  w=15   l=20  nf=2                 as=2.175   ad=4.35    ps=15.58  pd=31.16
+xinn2   foldp  vssa  tail   inn   sky130_fd_pr__pfet_01v8_lvt  w=15   l=20  nf=2                 as=2.175   ad=4.35    ps=15.58  pd=31.16
 
 * Tail source
 * Every mirrored device is an m= copy of one unit, because the kit's width
@@ -72,16 +75,4 @@ xsrcn2  sn3    pb    sn2    vdda  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4   nf=1
 xsrcn3  sn2    pb    sn1    vdda  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4   nf=1  m=8   mult=8   as=0.58    ad=0.58    ps=4.58   pd=4.58
 xsrcn4  sn1    pb    vdda   vdda  sky130_fd_pr__pfet_01v8_lvt  w=2    l=4   nf=1  m=8   mult=8   as=0.58    ad=0.58    ps=4.58   pd=4.58
 
-* Estimated wire loads
-* The input entries also cover each well's junction to the substrate,
-* about 850 um2 of n-well a side.
-cwinp   inp    vssa  75f
-cwinn   inn    vssa  75f
-cwtail  tail   vssa  3f
-cwtailc tailc  vssa  2f
-cwfp    foldp  vssa  3f
-cwfn    foldn  vssa  3f
-cwoutp  outp   vssa  5f
-cwoutn  outn   vssa  5f
-cwcmc   cmc    vssa  3f
 .ends ota

@@ -1,24 +1,19 @@
 # ============================================================================
 # ota.tcl    Layout of the bulk-driven folded-cascode OTA
 # ============================================================================
-# Units are um. Devices come from the kit's generators with their gate
-# contacts on top. Each row drops its diffusion strips on metal1 into a
-# channel of metal2 tracks below it, metal3 runs vertically one line per net,
-# and metal4 links the input column to the main block.
-
 load ota
-edit
 snap internal
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
-proc iu {x} {
+# Coordinates in um, painted on the 5 nm internal grid
+proc internal {x} {
     return [expr {int(round($x * 200.0))}]
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [iu $x1] [iu $y1] [iu $x2] [iu $y2]
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
     paint $layer
 }
 
@@ -49,10 +44,10 @@ proc via3 {x y} {
 proc tap {kind x1 y1 x2 y2} {
     if {$kind eq "n"} {
         set diff nsd
-        set cont nsc
+        set contact nsc
     } else {
         set diff psd
-        set cont psc
+        set contact psc
     }
     foreach layer [list $diff li m1] {
         rect $layer $x1 $y1 $x2 $y2
@@ -66,36 +61,36 @@ proc tap {kind x1 y1 x2 y2} {
         set box [list [expr {$xc - 0.085}] [expr {$y1 + 0.5}] \
             [expr {$xc + 0.085}] [expr {$y2 - 0.5}]]
     }
-    rect $cont {*}$box
+    rect $contact {*}$box
     rect mcon {*}$box
 }
 
 # Tap ring, outer edges given, 0.29 wide
 proc ring {kind x1 y1 x2 y2} {
-    set t 0.29
-    tap $kind $x1 $y1 $x2 [expr {$y1 + $t}]
-    tap $kind $x1 [expr {$y2 - $t}] $x2 $y2
-    tap $kind $x1 $y1 [expr {$x1 + $t}] $y2
-    tap $kind [expr {$x2 - $t}] $y1 $x2 $y2
+    set width 0.29
+    tap $kind $x1 $y1 $x2 [expr {$y1 + $width}]
+    tap $kind $x1 [expr {$y2 - $width}] $x2 $y2
+    tap $kind $x1 $y1 [expr {$x1 + $width}] $y2
+    tap $kind [expr {$x2 - $width}] $y1 $x2 $y2
 }
 
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
-# Offsets of the generator's bounding box from the diffusion, and of the
-# gate contact's metal1 above the diffusion, read from its output.
+# Place a generator device by the lower left corner of its diffusion. The
+# offsets of the generator's bounding box and of its gate contact metal1
+# were read from its output.
 proc mos {type name x y w l nf} {
     if {[string match *pfet* $type]} {
-        set ox 0.18
-        set oy 0.31
-        set gate 0.205
+        set offset {0.18 0.31}
+        set contact 0.205
     } else {
-        set ox 0.0
-        set oy 0.13
-        set gate 0.16
+        set offset {0.0 0.13}
+        set contact 0.16
     }
-    box values [iu [expr {$x - $ox}]] [iu [expr {$y - $oy}]] \
-        [iu [expr {$x - $ox}]] [iu [expr {$y - $oy}]]
+    set x0 [internal [expr {$x - [lindex $offset 0]}]]
+    set y0 [internal [expr {$y - [lindex $offset 1]}]]
+    box values $x0 $y0 $x0 $y0
     magic::gencell sky130::$type $name w $w l $l nf $nf m 1 guard 0 \
         topc 1 botc 0
     set pitch [expr {$l + 0.29}]
@@ -104,9 +99,9 @@ proc mos {type name x y w l nf} {
         lappend strips [expr {$x + 0.145 + $k * $pitch}]
     }
     set width [expr {$nf * $l + ($nf + 1) * 0.29}]
-    return [dict create strips $strips width $width \
-        dtop [expr {$y + $w}] gate [expr {$y + $w + $gate}] \
-        gx1 [expr {$x + 0.31}] gx2 [expr {$x + $width - 0.31}]]
+    return [dict create strips $strips width $width top [expr {$y + $w}] \
+        gate [expr {$y + $w + $contact}] \
+        left [expr {$x + 0.31}] right [expr {$x + $width - 0.31}]]
 }
 
 # ----------------------------------------------------------------------------
@@ -136,79 +131,100 @@ proc draw_lines {} {
 # ----------------------------------------------------------------------------
 # Rows of the main block
 # ----------------------------------------------------------------------------
-# A row is a list of units {type w l nf nets}, with one net per diffusion
-# strip from left to right, all on one gate net. Tracks are the channel's
-# nets from the bottom. Nets in tie are also dropped onto the ring's left
-# side. Every row ends in a tap strip across the region, because a diffusion
-# more than 15 um from a tap breaks the latch-up rule.
-set gap     0.6
-set pitchy  0.6
+# A row is a list of units {type w l nf nets gate}, with one net per
+# diffusion strip from left to right. The strips drop on metal1 into a
+# channel of metal2 tracks below the row, one track per net, listed from the
+# bottom. Nets in tie are also dropped onto the ring's left side. Neighbours
+# on one gate net and of one width share a gate bar, which runs to that
+# net's metal3 line. Every row ends in a tap strip across the region,
+# because a diffusion more than 15 um from a tap breaks the latch-up rule.
+set gap          0.6
+set track_pitch  0.6
 
-proc row {y0 x0 units gate tracks {tie {}}} {
-    global line gap pitchy region
-    set n [llength $tracks]
-    set dbot [expr {$y0 + 0.3 + $n * $pitchy}]
+proc row {y0 x0 units tracks {tie {}}} {
+    global line gap track_pitch region
+    set count [llength $tracks]
+    set bottom [expr {$y0 + 0.3 + $count * $track_pitch}]
 
-    # devices
+    # devices and gate groups
     set x $x0
     set strips {}
+    set groups {}
+    set top $bottom
     set index 0
     foreach unit $units {
-        lassign $unit type w l nf nets
-        set dev [mos $type "[lindex $nets 0]_[incr index]_[iu $y0]" $x $dbot $w $l $nf]
-        foreach sx [dict get $dev strips] net $nets {
+        lassign $unit type w l nf nets gate
+        set name "[lindex $nets 0]_[incr index]_[internal $y0]"
+        set device [mos $type $name $x $bottom $w $l $nf]
+        foreach sx [dict get $device strips] net $nets {
             lappend strips $sx $net
         }
-        if {$index == 1} {
-            set gx1 [dict get $dev gx1]
+        set left [dict get $device left]
+        set right [dict get $device right]
+        set ybar [dict get $device gate]
+        if {[llength $groups] > 0 && [lindex $groups end 0] eq $gate
+                && [lindex $groups end 3] == $ybar} {
+            lset groups end 2 $right
+        } else {
+            lappend groups [list $gate $left $right $ybar]
         }
-        set gx2 [dict get $dev gx2]
-        set dtop [dict get $dev dtop]
-        set gy [dict get $dev gate]
-        set x [expr {$x + [dict get $dev width] + $gap}]
+        set top [expr {max($top, [dict get $device top])}]
+        set x [expr {$x + [dict get $device width] + $gap}]
     }
 
     # strips down to their tracks
-    array set reachx {}
+    array set reached {}
     foreach {sx net} $strips {
-        set yt [expr {$y0 + 0.3 + [lsearch $tracks $net] * $pitchy}]
-        rect m1 [expr {$sx - 0.115}] $yt [expr {$sx + 0.115}] $dbot
-        via1 $sx $yt
-        lappend reachx($net) $sx
+        set ytrack [expr {$y0 + 0.3 + [lsearch $tracks $net] * $track_pitch}]
+        rect m1 [expr {$sx - 0.115}] $ytrack [expr {$sx + 0.115}] $bottom
+        via1 $sx $ytrack
+        lappend reached($net) $sx
     }
 
     # tracks, to the net's metal3 line and the ring
     set i 0
     foreach net $tracks {
-        set yt [expr {$y0 + 0.3 + $i * $pitchy}]
-        set xl $line(main,$net)
-        set xs [concat $reachx($net) $xl]
+        set ytrack [expr {$y0 + 0.3 + $i * $track_pitch}]
+        set xline $line(main,$net)
+        set xs [concat $reached($net) $xline]
         if {[lsearch $tie $net] >= 0} {
-            set xr [expr {[dict get $region x1] + 0.145}]
-            lappend xs $xr
-            via1 $xr $yt
+            set xring [expr {[dict get $region x1] + 0.145}]
+            lappend xs $xring
+            via1 $xring $ytrack
         }
         set xs [lsort -real $xs]
-        rect m2 [expr {[lindex $xs 0] - 0.25}] [expr {$yt - 0.16}] \
-            [expr {[lindex $xs end] + 0.25}] [expr {$yt + 0.16}]
-        via2 $xl $yt
-        reach main $net $yt
+        rect m2 [expr {[lindex $xs 0] - 0.25}] [expr {$ytrack - 0.16}] \
+            [expr {[lindex $xs end] + 0.25}] [expr {$ytrack + 0.16}]
+        via2 $xline $ytrack
+        reach main $net $ytrack
         incr i
     }
 
-    # gate bar
-    set xl $line(main,$gate)
-    set xs [lsort -real [list $gx1 $gx2 [expr {$xl - 0.2}] [expr {$xl + 0.2}]]]
-    rect m1 [lindex $xs 0] $gy [lindex $xs end] [expr {$gy + 0.34}]
-    set yg [expr {$gy + 0.17}]
-    via1 $xl $yg
-    via2 $xl $yg
-    reach main $gate $yg
+    # gate bars
+    foreach group $groups {
+        lassign $group gate left right ybar
+        set xline $line(main,$gate)
+        set xs [lsort -real [list $left $right [expr {$xline - 0.2}] \
+            [expr {$xline + 0.2}]]]
+        set x1 [lindex $xs 0]
+        set x2 [lindex $xs end]
+        foreach other $groups {
+            if {$other ne $group && $x1 < [lindex $other 2] + 0.5
+                    && $x2 > [lindex $other 1] - 0.5} {
+                error "the $gate gate bar runs into the [lindex $other 0] one"
+            }
+        }
+        rect m1 $x1 $ybar $x2 [expr {$ybar + 0.34}]
+        set ygate [expr {$ybar + 0.17}]
+        via1 $xline $ygate
+        via2 $xline $ygate
+        reach main $gate $ygate
+    }
 
     # tap strip
-    tap [dict get $region tap] [dict get $region x1] [expr {$dtop + 0.9}] \
-        [dict get $region x2] [expr {$dtop + 1.19}]
-    return [expr {$dtop + 1.49}]
+    tap [dict get $region tap] [dict get $region x1] [expr {$top + 0.9}] \
+        [dict get $region x2] [expr {$top + 1.19}]
+    return [expr {$top + 1.49}]
 }
 
 # Units of a stack level in a pattern of A and B
@@ -225,91 +241,99 @@ proc units {pattern a b} {
 # ----------------------------------------------------------------------------
 # Input column of six wells on the left, its metal3 bus, then the main block
 # with the NMOS region below the PMOS region.
-set wellw   43.81
-set wellh   10.64
-set wellp   12.1
-set xbus    [expr {$wellw + 1.0}]
-set xmain   [expr {$xbus + 7.5}]
-set xrow    [expr {$xmain + 1.29}]
-set rowmax  81.96
-set xmainr  [expr {$xrow + $rowmax + 1.29}]
+# Each well holds its device 1 um inside its ring, and the widest row is six
+# sink units.
+set well_width   [expr {2 * 20 + 3 * 0.29 + 2 * 1.47}]
+set well_height  [expr {1.47 + 7.5 + 1.2 + 0.47}]
+set well_pitch   [expr {$well_height + 1.46}]
+set bus_left     [expr {$well_width + 1.0}]
+set main_left    [expr {$bus_left + 7.5}]
+set row_left     [expr {$main_left + 1.29}]
+set row_width    [expr {6 * (3 * 4 + 4 * 0.29) + 5 * $gap}]
+set main_right   [expr {$row_left + $row_width + 1.29}]
 
 set k 0
 foreach net {vssa tail foldn foldp inp inn vdda} {
-    set line(bus,$net) [expr {$xbus + $k * 1.0}]
+    set line(bus,$net) [expr {$bus_left + $k * 1.0}]
     incr k
 }
+
+# The cmc line must fall under the CMFB sinks and the nc line right of them,
+# because both gate bars share one row.
 set k 0
-foreach net {vssa nb skp1 skn1 skp2 skn2 foldp foldn cmc nc outp outn pc
-             srcp srcn tail tailc sp3 sn3 sp2 sn2 sp1 sn1 pb vddt vdda} {
-    set line(main,$net) [expr {$xrow + 1.0 + $k * 1.2}]
+foreach net {vssa nb skp1 skn1 skp2 skn2 foldp foldn cmc outp outn pc srcp
+             srcn tail nc tailc sp3 sn3 sp2 sn2 sp1 sn1 pb vddt vdda} {
+    set line(main,$net) [expr {$row_left + 1.0 + $k * 1.2}]
     incr k
 }
+
+set nfet    sky130_fd_pr__nfet_01v8
+set nfetlvt sky130_fd_pr__nfet_01v8_lvt
+set pfet    sky130_fd_pr__pfet_01v8_lvt
 
 # ----------------------------------------------------------------------------
 # Input column
 # ----------------------------------------------------------------------------
-# Wells from the bottom: dummy, A, B, B, A, dummy (A holds the inp device).
-# Each device is one half of its side, two 7.5 um fingers round a shared
-# source, in its own well with its own ring.
-set nets(A) {inp foldn}
-set nets(B) {inn foldp}
+# Wells from the bottom: dummy, A, B, B, A, dummy (A holds an inp half).
+# Each half sits in its own well with its own ring.
+set side(A) {inp foldn}
+set side(B) {inn foldp}
+
+# Metal2 from a point to a bus line
+proc to_bus {x y net} {
+    global line
+    rect m2 [expr {$x - 0.25}] [expr {$y - 0.16}] \
+        [expr {$line(bus,$net) + 0.25}] [expr {$y + 0.16}]
+    via2 $line(bus,$net) $y
+    reach bus $net $y
+}
+
 set k 0
 foreach kind {D A B B A D} {
-    set y0 [expr {$k * $wellp}]
-    set xd 1.47
-    set yd [expr {$y0 + 1.47}]
-    rect nwell 0 $y0 $wellw [expr {$y0 + $wellh}]
-    ring n 0.18 [expr {$y0 + 0.18}] [expr {$wellw - 0.18}] [expr {$y0 + $wellh - 0.18}]
-    set dev [mos sky130_fd_pr__pfet_01v8_lvt "in${kind}_$k" $xd $yd 7.5 20 2]
-    lassign [dict get $dev strips] s0 s1 s2
-    set gy [dict get $dev gate]
-    set xring [expr {$wellw - 0.18 - 0.145}]
-    rect m1 [dict get $dev gx1] $gy [dict get $dev gx2] [expr {$gy + 0.34}]
+    set y0 [expr {$k * $well_pitch}]
+    set ydiff [expr {$y0 + 1.47}]
+    rect nwell 0 $y0 $well_width [expr {$y0 + $well_height}]
+    ring n 0.18 [expr {$y0 + 0.18}] [expr {$well_width - 0.18}] \
+        [expr {$y0 + $well_height - 0.18}]
+    set device [mos $pfet "input_${kind}_$k" 1.47 $ydiff 7.5 20 2]
+    lassign [dict get $device strips] drain1 source drain2
+    set ybar [dict get $device gate]
+    set left [dict get $device left]
+    set right [dict get $device right]
+    set xring [expr {$well_width - 0.18 - 0.145}]
+    rect m1 $left $ybar $right [expr {$ybar + 0.34}]
 
     if {$kind eq "D"} {
         # shorted dummy, every terminal and the well on vdda
-        rect m1 0.3 $gy [dict get $dev gx1] [expr {$gy + 0.34}]
-        set yt [expr {$yd + 3.75}]
-        foreach sx [list $s0 $s1 $s2 $xring] {
-            via1 $sx $yt
+        rect m1 0.3 $ybar $left [expr {$ybar + 0.34}]
+        set y [expr {$ydiff + 3.75}]
+        foreach x [list $drain1 $source $drain2 $xring] {
+            via1 $x $y
         }
-        rect m2 [expr {$s0 - 0.25}] [expr {$yt - 0.16}] \
-            [expr {$line(bus,vdda) + 0.25}] [expr {$yt + 0.16}]
-        via2 $line(bus,vdda) $yt
-        reach bus vdda $yt
+        to_bus $drain1 $y vdda
     } else {
-        lassign $nets($kind) well fold
+        lassign $side($kind) well fold
+
         # drains
-        set yt [expr {$yd + 1.5}]
-        via1 $s0 $yt
-        via1 $s2 $yt
-        rect m2 [expr {$s0 - 0.25}] [expr {$yt - 0.16}] \
-            [expr {$line(bus,$fold) + 0.25}] [expr {$yt + 0.16}]
-        via2 $line(bus,$fold) $yt
-        reach bus $fold $yt
+        set y [expr {$ydiff + 1.5}]
+        via1 $drain1 $y
+        via1 $drain2 $y
+        to_bus $drain1 $y $fold
+
         # source
-        set yt [expr {$yd + 3.75}]
-        via1 $s1 $yt
-        rect m2 [expr {$s1 - 0.25}] [expr {$yt - 0.16}] \
-            [expr {$line(bus,tail) + 0.25}] [expr {$yt + 0.16}]
-        via2 $line(bus,tail) $yt
-        reach bus tail $yt
+        set y [expr {$ydiff + 3.75}]
+        via1 $source $y
+        to_bus $source $y tail
+
         # well
-        set yt [expr {$yd + 6.0}]
-        via1 $xring $yt
-        rect m2 [expr {$xring - 0.25}] [expr {$yt - 0.16}] \
-            [expr {$line(bus,$well) + 0.25}] [expr {$yt + 0.16}]
-        via2 $line(bus,$well) $yt
-        reach bus $well $yt
+        set y [expr {$ydiff + 6.0}]
+        via1 $xring $y
+        to_bus $xring $y $well
+
         # gates
-        set yt [expr {$gy + 0.17}]
-        set xg [expr {[dict get $dev gx2] - 0.5}]
-        via1 $xg $yt
-        rect m2 [expr {$xg - 0.25}] [expr {$yt - 0.16}] \
-            [expr {$line(bus,vssa) + 0.25}] [expr {$yt + 0.16}]
-        via2 $line(bus,vssa) $yt
-        reach bus vssa $yt
+        set y [expr {$ybar + 0.17}]
+        via1 [expr {$right - 0.5}] $y
+        to_bus [expr {$right - 0.5}] $y vssa
     }
     incr k
 }
@@ -317,85 +341,81 @@ foreach kind {D A B B A D} {
 # ----------------------------------------------------------------------------
 # NMOS region
 # ----------------------------------------------------------------------------
-set nfet    sky130_fd_pr__nfet_01v8
-set nfetlvt sky130_fd_pr__nfet_01v8_lvt
-set pfet    sky130_fd_pr__pfet_01v8_lvt
-
-set ybot 0.0
-set region [dict create x1 $xmain x2 $xmainr tap p]
-tap p $xmain $ybot $xmainr [expr {$ybot + 0.29}]
-set y [expr {$ybot + 0.59}]
+set region [dict create x1 $main_left x2 $main_right tap p]
+tap p $main_left 0 $main_right 0.29
+set y 0.59
 
 # Folding sinks, two rows a level in a checkerboard
-set sink(1) [list [list $nfet 2.5 4 3 {foldp skp2 foldp skp2}] \
-                  [list $nfet 2.5 4 3 {foldn skn2 foldn skn2}] {foldp skp2 foldn skn2}]
-set sink(2) [list [list $nfet 2.5 4 3 {skp2 skp1 skp2 skp1}] \
-                  [list $nfet 2.5 4 3 {skn2 skn1 skn2 skn1}] {skp2 skp1 skn2 skn1}]
-set sink(3) [list [list $nfet 2.5 4 3 {skp1 vssa skp1 vssa}] \
-                  [list $nfet 2.5 4 3 {skn1 vssa skn1 vssa}] {skp1 skn1 vssa}]
+# Strips of an A unit and of a B unit, then the channel's tracks
+set sink(1) {{foldp skp2 foldp skp2}  {foldn skn2 foldn skn2}  {foldp skp2 foldn skn2}}
+set sink(2) {{skp2  skp1 skp2  skp1}  {skn2  skn1 skn2  skn1}  {skp2  skp1 skn2  skn1}}
+set sink(3) {{skp1  vssa skp1  vssa}  {skn1  vssa skn1  vssa}  {skp1  skn1 vssa}}
 foreach level {3 2 1} {
     lassign $sink($level) a b tracks
     foreach pattern {ABABAB BABABA} {
-        set y [row $y $xrow [units $pattern $a $b] nb $tracks vssa]
+        set y [row $y $row_left [units $pattern [list $nfet 2.5 4 3 $a nb] \
+            [list $nfet 2.5 4 3 $b nb]] $tracks vssa]
     }
 }
 
-# CMFB sinks, A B B A on shared vssa strips
-set y [row $y $xrow [list [list $nfet 2.5 4 4 {foldp vssa foldn vssa foldp}]] \
-    cmc {foldp foldn vssa} vssa]
-
-# NMOS cascodes
-set y [row $y $xrow [list [list $nfetlvt 4 1 1 {foldp outp}] \
-                          [list $nfetlvt 4 1 1 {outn foldn}]] \
-    nc {foldp outp outn foldn}]
+# CMFB sinks A B B A on shared vssa strips, then the NMOS cascodes
+set y [row $y $row_left [list \
+    [list $nfet 2.5 4 4 {foldp vssa foldn vssa foldp} cmc] \
+    [list $nfetlvt 4 1 1 {foldp outp} nc] \
+    [list $nfetlvt 4 1 1 {outn foldn} nc]] \
+    {foldp foldn vssa outp outn} vssa]
 set ntop [expr {$y - 0.3}]
-ring p $xmain $ybot $xmainr $ntop
+ring p $main_left 0 $main_right $ntop
 
 # ----------------------------------------------------------------------------
 # PMOS region
 # ----------------------------------------------------------------------------
-set pbot [expr {$ntop + 1.5}]
-set region [dict create x1 [expr {$xmain + 0.18}] x2 [expr {$xmainr - 0.18}] tap n]
-tap n [dict get $region x1] [expr {$pbot + 0.18}] [dict get $region x2] \
-    [expr {$pbot + 0.47}]
-set y [expr {$pbot + 0.77}]
+set pbottom [expr {$ntop + 1.5}]
+set region [dict create x1 [expr {$main_left + 0.18}] \
+    x2 [expr {$main_right - 0.18}] tap n]
+tap n [dict get $region x1] [expr {$pbottom + 0.18}] [dict get $region x2] \
+    [expr {$pbottom + 0.47}]
+set y [expr {$pbottom + 0.77}]
 
 # PMOS cascodes round the tail cascode
-set y [row $y $xrow [list [list $pfet 2 1 2 {srcp outp srcp}] \
-                          [list $pfet 2 1 14 [concat [lrepeat 7 tailc tail] tailc]] \
-                          [list $pfet 2 1 2 {srcn outn srcn}]] \
-    pc {srcp outp tailc tail srcn outn}]
+set y [row $y $row_left [list \
+    [list $pfet 2 1 2 {srcp outp srcp} pc] \
+    [list $pfet 2 1 14 [concat [lrepeat 7 tailc tail] tailc] pc] \
+    [list $pfet 2 1 2 {srcn outn srcn} pc]] \
+    {srcp outp tailc tail srcn outn}]
 
 # Output sources, A B B A A B B A in every level
-set source(1) {{srcp sp3 srcp} {srcn sn3 srcn} {srcp sp3 srcn sn3}}
-set source(2) {{sp3 sp2 sp3} {sn3 sn2 sn3} {sp3 sp2 sn3 sn2}}
-set source(3) {{sp2 sp1 sp2} {sn2 sn1 sn2} {sp2 sp1 sn2 sn1}}
-set source(4) {{sp1 vdda sp1} {sn1 vdda sn1} {sp1 sn1 vdda}}
+set output(1) {{srcp sp3  srcp}  {srcn sn3  srcn}  {srcp sp3 srcn sn3}}
+set output(2) {{sp3  sp2  sp3}   {sn3  sn2  sn3}   {sp3  sp2 sn3  sn2}}
+set output(3) {{sp2  sp1  sp2}   {sn2  sn1  sn2}   {sp2  sp1 sn2  sn1}}
+set output(4) {{sp1  vdda sp1}   {sn1  vdda sn1}   {sp1  sn1 vdda}}
 foreach level {1 2 3 4} {
-    lassign $source($level) a b tracks
-    set y [row $y $xrow [units ABBAABBA [list $pfet 2 4 2 $a] [list $pfet 2 4 2 $b]] \
-        pb $tracks vdda]
+    lassign $output($level) a b tracks
+    set y [row $y $row_left [units ABBAABBA [list $pfet 2 4 2 $a pb] \
+        [list $pfet 2 4 2 $b pb]] $tracks vdda]
 }
 
 # Tail source
-set y [row $y $xrow [list [list $pfet 2 4 14 [concat [lrepeat 7 tailc vddt] tailc]]] \
-    pb {tailc vddt}]
+set y [row $y $row_left [list \
+    [list $pfet 2 4 14 [concat [lrepeat 7 tailc vddt] tailc] pb]] \
+    {tailc vddt}]
 set ptop [expr {$y - 0.3}]
-ring n [dict get $region x1] [expr {$pbot + 0.18}] [dict get $region x2] $ptop
-rect nwell $xmain $pbot $xmainr [expr {$ptop + 0.18}]
+ring n [dict get $region x1] [expr {$pbottom + 0.18}] \
+    [dict get $region x2] $ptop
+rect nwell $main_left $pbottom $main_right [expr {$ptop + 0.18}]
 
 # ----------------------------------------------------------------------------
 # Links between the input column and the main block
 # ----------------------------------------------------------------------------
 set k 0
 foreach net {vssa tail foldn foldp vdda} {
-    set yl [expr {20.0 + $k * 1.0}]
-    rect m4 [expr {$line(bus,$net) - 0.2}] [expr {$yl - 0.2}] \
-        [expr {$line(main,$net) + 0.2}] [expr {$yl + 0.2}]
-    via3 $line(bus,$net) $yl
-    via3 $line(main,$net) $yl
-    reach bus $net $yl
-    reach main $net $yl
+    set y [expr {20.0 + $k * 1.0}]
+    rect m4 [expr {$line(bus,$net) - 0.2}] [expr {$y - 0.2}] \
+        [expr {$line(main,$net) + 0.2}] [expr {$y + 0.2}]
+    via3 $line(bus,$net) $y
+    via3 $line(main,$net) $y
+    reach bus $net $y
+    reach main $net $y
     incr k
 }
 draw_lines
@@ -408,8 +428,8 @@ proc port_label {block net} {
     global line span
     set x $line($block,$net)
     set y [lindex [lsort -real $span($block,$net)] end]
-    box values [iu [expr {$x - 0.2}]] [iu [expr {$y - 0.2}]] \
-        [iu [expr {$x + 0.2}]] [iu [expr {$y + 0.2}]]
+    box values [internal [expr {$x - 0.2}]] [internal [expr {$y - 0.2}]] \
+        [internal [expr {$x + 0.2}]] [internal [expr {$y + 0.2}]]
     label $net c metal3
     port make
 }

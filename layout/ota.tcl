@@ -377,12 +377,12 @@ tap n [dict get $region x1] [expr {$pbottom + 0.18}] [dict get $region x2] \
     [expr {$pbottom + 0.47}]
 set y [expr {$pbottom + 0.77}]
 
-# PMOS cascodes round the tail cascode
+# PMOS cascodes side by side, then the tail cascode
 set y [row $y $row_left [list \
     [list $pfet 2 1 2 {srcp outp srcp} pc] \
-    [list $pfet 2 1 14 [concat [lrepeat 7 tailc tail] tailc] pc] \
-    [list $pfet 2 1 2 {srcn outn srcn} pc]] \
-    {srcp outp tailc tail srcn outn}]
+    [list $pfet 2 1 2 {srcn outn srcn} pc] \
+    [list $pfet 2 1 14 [concat [lrepeat 7 tailc tail] tailc] pc]] \
+    {srcp outp srcn outn tailc tail}]
 
 # Output sources, A B B A A B B A in every level
 set output(1) {{srcp sp3  srcp}  {srcn sn3  srcn}  {srcp sp3 srcn sn3}}

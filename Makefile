@@ -27,6 +27,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
 	    $(abspath $<) </dev/null >$*.log 2>&1 \
 	    || { tail -20 $*.log >&2; exit 1; }

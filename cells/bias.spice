@@ -38,10 +38,10 @@ xpcc   pc     nc    pcs   vssa  sky130_fd_pr__nfet_01v8_lvt  w=1     l=1   nf=1 
 xpcd   pc     pc    vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=8   nf=1       as=0.1218  ad=0.1218  ps=1.42  pd=1.42
 
 * Input common-mode replica, 50 nA
-* Two of the three fingers of one input device, with its well on its
-* source, so VCMI follows the input pair's source over process and
-* temperature. Two fingers at four units run 14 % below the pair's current
-* density (seven units on three fingers), which leaves the pair's source
+* Two thirds of one input device's width at its length, with its well on
+* its source, so VCMI follows the input pair's source over process and
+* temperature. Four units on 20 um run 14 % below the pair's current
+* density (seven units on 30 um), which leaves the pair's source
 * 5 to 6 mV above its wells, far short of junction conduction, and saves
 * the 37 nA of a full copy.
 xcmis  vcmi   pb    vdda  vdda  sky130_fd_pr__pfet_01v8_lvt  w=2     l=4   nf=1  m=4  mult=4  as=0.58    ad=0.58    ps=4.58  pd=4.58

@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/ponsig.toml
 
-.PHONY: setup run test pytest layout pictures signoff sim tolerance mismatch crossings clean
+.PHONY: setup run test pytest layout extract pictures signoff sim tolerance mismatch crossings clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -33,6 +33,13 @@ build/layout/%.gds: layout/%.tcl
 	    || { tail -20 $*.log >&2; exit 1; }
 	@test -s $@ || { echo "layout: $@ was not written" >&2; exit 1; }
 
+# Magic's extraction of the OTA, with its parallel units merged back into
+# m= instances so that the whole-modulator transients keep their CPU budget
+extract: layout
+	signoff extract $(MAIN) ota
+	$(PYTHON) scripts/merge_parallel.py build/extracted/ota.spice \
+	    -o build/extracted/ota_merged.spice
+
 # Committed pictures of the drawn cells, made by scripts/layout_png.py
 pictures: layout
 	$(or $(PYTHON_EXE),python3) scripts/layout_png.py $(DRAWN:%=build/layout/%.gds) \
@@ -41,13 +48,13 @@ pictures: layout
 # ----------------------------------------------------------------------------
 # Main run: whole modulator at tt, -4 dBFS tone
 # ----------------------------------------------------------------------------
-run: setup
+run: setup extract
 	signoff sim $(MAIN) mod_tone --corner tt
 
 # ----------------------------------------------------------------------------
 # Tests: script tests, then every sign-off configuration whole
 # ----------------------------------------------------------------------------
-test: setup layout
+test: setup extract
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
@@ -56,7 +63,7 @@ test: setup layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-sim:
+sim: extract
 	signoff sim $(MAIN) $(BENCH) --corner $(or $(CORNER),tt)
 
 # ----------------------------------------------------------------------------
@@ -67,15 +74,15 @@ CROSSINGS := ff_low_hot,ss_low_hot_high,ss_low_cold_low,ff_high_cold_high
 SHORTEST  := ota_ac cmfb_loop clkgen_tran comparator_tran bootswitch_tran \
              junction supply startup
 
-tolerance:
+tolerance: extract
 	signoff sim $(MAIN) tolerance --corner tt --at rtol=1e-3,1e-4,1e-5 \
 	    -j $(JOBS) --out build/tolerance
 
-mismatch:
+mismatch: extract
 	signoff sim $(MAIN) ota_ac psrr --corner tt --samples 30 -j $(JOBS) \
 	    --out build/mismatch
 
-crossings:
+crossings: extract
 	signoff sim studies/crossings.toml $(SHORTEST) --corner $(CROSSINGS) \
 	    --samples 0 -j $(JOBS) --out build/crossings
 

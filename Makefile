@@ -36,7 +36,7 @@ build/layout/%.gds: layout/%.tcl
 # Magic's extraction of the OTA, with its parallel units merged back into
 # m= instances so that the whole-modulator transients keep their CPU budget
 extract: layout
-	signoff extract $(MAIN) ota
+	signoff extract signoff/ota.toml ota
 	$(PYTHON) scripts/merge_parallel.py build/extracted/ota.spice \
 	    -o build/extracted/ota_merged.spice
 

@@ -304,13 +304,14 @@ foreach kind {D A B B A D} {
     rect m1 $left $ybar $right [expr {$ybar + 0.34}]
 
     if {$kind eq "D"} {
-        # shorted dummy, every terminal and the well on vdda
+        # shorted dummy, every terminal and the well on vssa, because a
+        # supply-tied dummy couples ripple into the neighbouring inp well only
         rect m1 0.3 $ybar $left [expr {$ybar + 0.34}]
         set y [expr {$ydiff + 3.75}]
         foreach x [list $drain1 $source $drain2 $xring] {
             via1 $x $y
         }
-        to_bus $drain1 $y vdda
+        to_bus $drain1 $y vssa
     } else {
         lassign $side($kind) well fold
 

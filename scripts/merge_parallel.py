@@ -17,11 +17,23 @@ import re
 import sys
 
 PARAM = re.compile(r"^([A-Za-z_]+)=(\S+)$")
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+         "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 JUNCTION = ("as", "ad", "ps", "pd")
 
 
 class NetlistError(Exception):
     pass
+
+
+def spice_number(text):
+    """Value of a SPICE number with an optional scale suffix (1.6k, 2.5u)."""
+    match = NUMBER.match(text)
+    if not match:
+        raise NetlistError(f"unparsed number '{text}'")
+    scale = SCALE[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
 
 
 def parse_mosfet(line):
@@ -75,7 +87,7 @@ def merge(lines):
         group = groups[key]
         group["count"] += 1
         for k in JUNCTION:
-            group["sums"][k] += float(params.get(k, "0"))
+            group["sums"][k] += spice_number(params.get(k, "0"))
 
     merged = []
     for item in out:

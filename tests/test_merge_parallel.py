@@ -72,3 +72,11 @@ def test_command_fails_without_a_subcircuit(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "no .subckt" in result.stderr
+
+
+def test_scale_suffixes_are_read():
+    assert merge_parallel.spice_number("1.62544k") == pytest.approx(1625.44)
+    assert merge_parallel.spice_number("2.5u") == pytest.approx(2.5e-6)
+    assert merge_parallel.spice_number("3meg") == pytest.approx(3e6)
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.spice_number("1.2x")

@@ -83,11 +83,94 @@ at 1e-15 to 1e-17 on the PSRR record and at 1e-15 on the tolerance study;
 it does not remove the chopper slips or the DOUT glitches, and no setting
 was shown converged (section 4.26), so every deck keeps the default.
 
+The maximum time step was tried once the core was drawn, on the cells of
+this revision with the core extracted (``signoff sim signoff/ponsig.toml
+tolerance --corner tt --at rtol=1e-3 --at tmax=1u,2u,4u -j 3``), with the
+runs listed in the table below. Each run's time is taken from the start
+and end of its files, with six runs sharing the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Maximum step
+     - Residual (FS)
+     - Run time for 320 clocks
+     - DOUT glitches
+   * - 1 us
+     - 1.115e-3
+     - 304 s
+     - 6
+   * - 2 us
+     - 1.147e-3
+     - 284 s
+     - 5
+   * - 4 us
+     - 1.571e-3
+     - 266 s
+     - 9
+
+The same study at reltol = 1e-5 with a 1 us step (``--at rtol=1e-5 --at
+tmax=1u``) read a residual of 1.127e-3 FS and 3 glitches in 1548 s, so
+reltol = 1e-3 stays within twice the reference on the extracted core. The
+step is mostly set by the clock edges, so a larger maximum step saves only
+7 to 12 %, although 2 us and 4 us also stay within twice the reference.
+Every deck keeps 1 us, because no run has yet shown the tone, DC and PSRR
+figures at a larger step.
+
 2. Sign-off run
 ===============
 
-The whole run of ``signoff run signoff/ponsig.toml`` on the schematic of
-this revision took 21 min 53 s of wall time on 8 cores and 136 CPU-minutes
+With the first integrator's core extracted (section 7), the clean-clone
+``.ci/run`` of this revision took 27 min 5 s of wall time on 8 cores and
+170 CPU-minutes of user time (10194 s, from ``/usr/bin/time``), above the
+budget of 150 CPU-minutes and within the aim of 30 minutes. Nearly all of
+it is the modulator's configuration, whose benches are listed in the table
+below, summed over their runs from the start and end of each run's files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds
+   * - ``mod_dc`` (two 320-clock records a run)
+     - 6
+     - 4480
+   * - ``psrr`` (168 clocks, with mismatch)
+     - 9
+     - 2537
+   * - ``mod_tone`` (1088 clocks)
+     - 1
+     - 1108
+   * - ``psrr_nominal``
+     - 3
+     - 811
+   * - ``junction``
+     - 6
+     - 415
+   * - ``startup``
+     - 3
+     - 267
+   * - all others
+     - 49
+     - 455
+
+The extracted core itself costs about what the schematic does. Runs at tt
+started together on this machine, four at a time, each on the schematic
+(``--schematic``) and on the extracted core, took 648 s and 643 s for
+``mod_dc``, 184 s and 201 s for ``psrr_nominal``, and 71 s and 70 s for
+``startup`` (two at a time). In the CI run, with eight runs at a time, a
+DC run took 747 s on average. The clean-clone runs of the last two
+revisions on the schematic, before the layout, measured 131 and 134
+CPU-minutes (20 min 12 s and 20 min 35 s), on the machine of that time, and
+why this run measured 170 is not known yet. The schematic's DC run at tt
+took 648 s here with four runs at a time, where the last sign-off run on
+the schematic averaged 646 s a DC run with eight at a time, so this
+machine may be slower under a full load. A larger maximum time step saves little (section 1). The
+CPU budget is listed as missed in signoff/pending.
+
+The whole run of ``signoff run signoff/ponsig.toml`` on the schematic,
+before the layout, took 21 min 53 s of wall time on 8 cores and 136 CPU-minutes
 of user time (8179 s, from ``/usr/bin/time``), within the budget of 150
 CPU-minutes and the aim of 30 minutes of wall time. For its first ten
 minutes one or two single-thread ngspice runs of the PSRR study shared the
@@ -778,6 +861,15 @@ floor reaches 65 dB (4, 5, 6, 15, 19, 20 and 22) read 26.7 to 55.1 dB for
 the first integrator. The floor and the spread come from slips of the
 chopper's phase (section 4.26).
 
+With the first integrator's core extracted (section 7), the 30 samples of
+``ota_ac`` that the sign-off run makes at tt (clean-clone CI of this
+revision) read raw offsets of 0.97 to 7.21 mV (sample 26; mean 3.95 mV,
+sigma 1.63 mV of the larger magnitude) and gains of 57.8 to 59.4 dB. The
+seeds now draw other values, because the input pair is drawn as halves and
+the extracted units are merged (section 7.2). The PSRR samples of
+``make mismatch`` were not rerun on the extracted core, and the table above
+stays as measured on the schematic.
+
 6. Crossings
 ============
 
@@ -886,4 +978,357 @@ at ff_low_hot, mostly leakage at 70 C, above its 20 nA budget at tt; the
 supply row is still met there. No other figure moved out of its limit.
 
 The first ``ota_ac`` run at ss_low_hot_high found no operating point with
-the bias on (section 4.25); the table is from the mended bench.
+the bias on (section 4.25); the table is from the mended bench. The
+crossings were not rerun with the first integrator's core extracted.
+
+7. Layout
+=========
+
+The first integrator's OTA, CMFB and capacitor array are drawn by the Magic
+scripts in layout/, which place the kit's device generators and wire them.
+``make layout`` writes their GDS to build/layout/, and each cell is signed
+off alone by its own configuration of kind analog (signoff/ota.toml,
+signoff/cmfb.toml, signoff/caparray1.toml). The modulator's configuration
+simulates the extracted netlists of the three cells (capacitance only) in
+place of their schematics, and their estimated wire loads were removed from
+the schematics. The same OTA and CMFB serve the second integrator.
+
+7.1 Drawn cells
+---------------
+
+The table below gives each cell's sign-off, from the clean-clone CI run of
+this revision (``signoff run signoff/CELL.toml``), on Magic's extraction.
+Each cell's own configuration takes the blocks that its bench needs and
+that are not drawn from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Devices matched by LVS
+     - Area
+     - Extracted wiring
+     - DRC (Magic full rules, KLayout)
+     - Row at tt, ss_cold, ff_hot
+   * - ota
+     - 26, 12 ports
+     - 11894 um2 (137.0 by 86.8 um)
+     - 1518 fF
+     - no error
+     - ``ota_gain`` 58.83, 58.89, 50.10 dB (at least 38)
+   * - cmfb
+     - 20, 11 ports
+     - 398 um2
+     - 67.5 fF
+     - no error
+     - ``cmfb_pm`` 87.14, 86.89, 86.49 deg (at least 60)
+   * - caparray1
+     - 42, 13 ports (32 dummies dropped)
+     - 22779 um2
+     - 1145 fF
+     - no error
+     - ``a1_error`` -0.00096, -0.00128, -0.00115 % (within 0.5)
+
+The OTA's input pair stands in a column of six n-wells, a dummy, A, B, B, A
+and a dummy from the bottom, where A and B are the two halves of the inp and
+inn devices and each well has its own n-tap ring. The NMOS stand in one
+p-tap ring: the two sides' folding-sink stacks in a checkerboard, one row
+pair per stack level, and the CMFB sinks in A B B A order beside the NMOS
+cascodes. The PMOS share one well with a vdda ring: the output-source stacks
+in A B B A A B B A order in every level, the cascodes side by side and the
+tail in a row of its own. The CMFB's p and n halves are mirror images, with
+cmc on the track next to the capacitors and the clock lines below the
+switches. The capacitor array holds the 40 units in four rows of ten, in a
+pattern that is point-symmetric about its centre, inside a ring of 32 dummy
+units whose plates are tied to vssa. Every unit reaches its line through
+the same bridges, top plates on metal4 and metal5 and bottom plates on
+metal3 and metal2, and side a leaves to the left and side b to the right on
+lines of equal length. Cg is one unit a side below the array.
+
+7.2 Extraction
+--------------
+
+Magic extracts every unit of an m= array as its own device, 222 MOSFETs for
+the OTA against 26 instances in its schematic, and with both OTAs extracted
+the whole-modulator transients ran two to three times slower (a PSRR sample
+took 542 to 884 s against about 260 s on the schematic, a DC record 1950 s
+against about 650 s), and the whole sign-off run took 437 CPU-minutes
+although two of its DC records were stopped before they ended.
+``make extract`` therefore writes Magic's netlist of the OTA with
+``signoff extract signoff/ota.toml ota`` and merges each set of parallel
+units with the same nets and size into one instance with m=N mult=N
+(``scripts/merge_parallel.py``). The merge keeps every extracted capacitor,
+every junction area and the kit's mismatch of N devices. The modulator's
+configuration simulates the merged netlist through its ``extracted`` key,
+and signoff matches that netlist against the schematic. The OTA's own
+configuration, the CMFB's and the capacitor array's keep Magic's netlists
+as extracted.
+
+The merge was checked against Magic's own netlist by two whole sign-off
+runs of the same cells, one on each netlist (both with the OTA's dummy wells
+still on vdda, section 7.4). The figures without mismatch are compared in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - Magic's netlist
+     - Merged netlist
+   * - ``ota_ac`` gain at tt, ss_cold, ff_hot
+     - 58.83, 58.89, 50.10 dB
+     - 58.83, 58.89, 50.10 dB
+   * - ``cmfb_loop`` margin at tt, ss_cold, ff_hot
+     - 87.20, 86.93, 86.63 deg
+     - 87.20, 86.93, 86.63 deg
+   * - ``junction``, worst (ss_cold at 0 C)
+     - 0.00090373 %
+     - 0.00090374 %
+   * - ``mod_dc`` mean error at tt, ss_cold, ff_hot
+     - 0.781524, 0.781591, 0.781196 % FS
+     - 0.781518, 0.781621, 0.781328 % FS
+   * - ``mod_dc`` DOUT glitches at tt, ss_cold, ff_hot
+     - 6, 65, 9
+     - 6, 63, 9
+   * - ``startup`` at tt, ss_cold, ff_hot
+     - 1281, 1344, 1094 us
+     - 1344, 1469, 1094 us
+   * - ``mod_tone`` SNDR and glitches at tt
+     - 56.90 dB, 8
+     - 60.17 dB, 10
+   * - ``psrr_nominal`` at tt, ss_cold, ff_hot (floor)
+     - 39.6 (77.4), 41.8 (34.9), 34.8 (102.8) dB
+     - 41.6 (73.2), 32.7 (33.5), 33.4 (102.3) dB
+   * - ``psrr_ac`` at tt, ss_cold, ff_hot
+     - 48.87, 50.48, 47.20 dB
+     - 48.87, 50.48, 47.20 dB
+
+The small-signal and DC figures agree to the last printed digit. The
+start-up figure counts whole clocks of 62.5 us, and the two netlists differ
+by one and two clocks at tt and ss_cold. The tone record's SNDR moved by
+3.3 dB and the PSRR records by up to 9 dB at ss_cold, where the floor shows
+that the record is not converged, because the same circuit takes another
+time-step path and these records are as sensitive to that as to the
+simulator settings of section 1 (sections 4.15 and 4.26). The floors of
+the two sets of records are alike, and the merged netlist's records took
+about a third of the CPU time: a PSRR sample 252 to 376 s against 542 to 884 s,
+and a DC record 766 s against 1950 s at tt, each with seven to nine runs
+sharing the eight cores.
+
+7.3 Layout failures
+-------------------
+
+The failures met while the three cells were drawn are listed in the table
+below, each with its cause and fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Failure
+     - Cause and fix
+   * - cmfb
+     - Metal3 minimum area (met3.6)
+     - the metal3 pad of each via2 and via3 stack was 0.4 by 0.4 um; made
+       0.5 by 0.5 um
+   * - cmfb
+     - Wide metal3 spacing (met3.3d)
+     - the capacitors' bottom plates stood 0.34 um apart; the capacitors
+       were spread
+   * - cmfb
+     - MIM capacitor to unrelated metal3 (capm.11)
+     - a sense capacitor stood too close to a refresh capacitor's bottom
+       plate and to its own top-plate via pad; the refresh capacitors were
+       moved outwards and the capacitor row raised
+   * - cmfb
+     - Metal3 slivers at the cmc bridge (met3.2, met3.3d)
+     - the bridge stopped 0.07 um short of both sense plates; widened to
+       0.8 um so that it merges with them
+   * - cmfb
+     - LVS short between the p and n halves
+     - a sign error in the riser loop put each half's risers on the other
+       half's tracks; corrected
+   * - caparray1
+     - MiM contact width under 0.32 um (Magic, 60 places)
+     - a via4 stood on the unit's top plate over the MiM contact; it now
+       stands on a metal4 tab beside the capm
+   * - caparray1
+     - Metal5 enclosure of via4 (m5.3) and via4 spacing (via4.2)
+     - the trunks ended 0.01 um past their last via4, and a tab's via4 stood
+       0.31 um from its line's; the trunks were lengthened by 0.3 um and the
+       lines moved 0.2 um out
+   * - caparray1
+     - Bench refused: the deck never used the supply
+     - the plates were held at a fixed 0.5 V; they are now held at half
+       the supply, which changes nothing for a linear capacitor
+   * - ota
+     - Metal3 minimum area (m3.6)
+     - a net with one via2 got a 0.4 by 0.4 um stub; every metal3 line is
+       now at least 0.8 um long
+   * - ota
+     - LVS: 10 NMOS against 8 after the CMFB sinks and the NMOS cascodes
+       shared a row
+     - the shared gate bar was drawn at the height of the wider cascodes,
+       so the CMFB gates floated; each gate group keeps its own bar, and
+       the script stops when two bars would touch
+   * - ota
+     - A stale GDS after a script error
+     - Magic exits with status 0 after a Tcl error, and the old GDS stayed;
+       ``make layout`` now deletes each GDS before it runs the script and
+       fails when none is written
+   * - ota
+     - Unchopped AC PSRR down from 96.0 dB to 47.2 dB at ff_hot
+     - the shorted dummies at the ends of the input column were tied to
+       vdda beside the two inp wells only (4.63 fF against 0.94 fF); they
+       were moved to vssa, and the figure reads 65.8 dB (section 7.4)
+   * - ota
+     - The first clean-clone CI stopped at ``make extract``
+     - ``signoff extract`` on the modulator's configuration writes the
+       project's own netlist once the ``extracted`` key is set, and that file
+       did not exist yet; the extraction now comes from signoff/ota.toml
+   * - ota
+     - The merge stopped on a junction perimeter of 1.62544k um
+     - the dummies on vssa collect the net's diffusion, and the script read
+       no scale suffix; it now reads SPICE suffixes
+   * - ota, cmfb
+     - The row failed with the bias, OTA or CMFB as cells with no layout
+     - signoff holds a row pending while its bench uses a listed cell that
+       is not drawn; each cell's own configuration takes the other blocks'
+       schematics through its ``include`` list
+
+7.4 Schematic and extracted figures
+-----------------------------------
+
+The table below sets the figures of the last sign-off run on the schematic
+(section 2, with the estimated wire loads) beside those with the three
+cells extracted, from the sign-off run of the clean-clone CI of this
+revision (``signoff run signoff/ponsig.toml``). Every other block is still
+simulated from its schematic. Each figure is the worst over the corners,
+and over the samples where the row has them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Schematic
+     - Extracted core
+   * - SNDR of the tone record (``sndr_tone_tt``, at least 50 dB)
+     - 56.6 dB
+     - 63.0 dB
+   * - OTA gain (``ota_gain``, at least 38 dB)
+     - 50.1 dB
+     - 50.1 dB
+   * - Integrator loop phase margin (``ota_loop_pm``, at least 60 deg)
+     - 86.7 deg
+     - 86.2 deg
+   * - CMFB phase margin (``cmfb_pm``, at least 60 deg)
+     - 86.4 deg
+     - 86.6 deg
+   * - Raw OTA offset, 30 samples at tt (``ota_offset``, at most 10 mV)
+     - 5.8 mV
+     - 7.2 mV
+   * - Junction current (``junction``, at most 1 %)
+     - 0.00043 %
+     - 0.00090 %
+   * - DC mean error (``dc_mean``, at most 2 % FS)
+     - 0.78 % FS
+     - 0.78 % FS
+   * - DC mean error with mismatch (``dc_mean_mismatch``, at most 2 % FS)
+     - 0.78 % FS
+     - 0.78 % FS
+   * - Supply current (``supply``, at most 2 uA)
+     - 0.58 uA
+     - 0.58 uA
+   * - Start-up (``startup``, at most 2000 us)
+     - 1720 us
+     - 1532 us
+   * - First-integrator PSRR (``psrr``, at least 45 dB)
+     - 26.1 dB
+     - 22.7 dB
+   * - Channel PSRR (``psrr_channel``, at least 45 dB)
+     - 20.3 dB
+     - 15.8 dB
+   * - PSRR floor (``psrr_floor``, at least 65 dB)
+     - 28.5 dB
+     - 23.2 dB
+   * - PSRR without mismatch (``psrr_systematic``, at least 45 dB)
+     - 41.9 dB
+     - 28.4 dB
+   * - Unchopped AC PSRR (``psrr_unchopped``, stretch, 45 dB)
+     - 96.0 dB
+     - 65.8 dB
+   * - DOUT glitches, DC records (``dc_glitches``, none)
+     - 20
+     - 57
+   * - DOUT glitches, tone record (``tone_glitches``, none)
+     - 16
+     - 12
+
+The extracted core meets every row that the schematic met, and the rows of
+the bootstrapped switch, the clock generator and the comparator, whose
+benches hold no drawn cell, read as before. The rows that moved most are
+the PSRR rows, which were already missed on the schematic, and the DC
+records' glitch count at ss_cold, which rose from 20 to 57.
+
+The unchopped AC figure (``psrr_unchopped``) first fell from 96.0 dB to
+47.2 dB at ff_hot. The extraction showed 4.63 fF from vdda to inp against
+0.94 fF to inn, because the two shorted dummies at the ends of the input
+column were tied to vdda and stand next to the two A wells. The dummies now
+sit on vssa, which leaves 0.09 fF from vdda to inp and none to inn, and
+``psrr_unchopped`` reads 65.8 dB at ff_hot (74.1 dB at tt and 81.0 dB at
+ss_cold). The largest differences left in the OTA's coupling to vdda lie
+on its source stacks (8.1 fF on srcp against 3.1 fF on srcn, 7.9 fF
+against 4.0 fF on the middle nodes).
+
+The chopped figure without mismatch (``psrr_systematic``) fell from 96.7 dB
+on the schematic without wire loads to 33.4 dB at ff_hot, where the record's floor stays near 100 dB, so it is
+a result. Runs at ff_hot with one cell extracted at a time, each on the
+cells of this revision before the dummy change (``signoff sim`` of
+``psrr_nominal`` on configurations that list one drawn cell), located it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist of the first integrator's core
+     - First-integrator PSRR
+     - Floor
+   * - All three schematic, without wire loads (``--schematic``)
+     - 96.7 dB
+     - 99.3 dB
+   * - OTA extracted
+     - 87.3 dB
+     - 65.4 dB
+   * - Capacitor array extracted
+     - 59.8 dB
+     - 102.3 dB
+   * - CMFB extracted
+     - 43.2 dB
+     - 100.2 dB
+   * - All three extracted
+     - 33.4 dB
+     - 102.3 dB
+   * - All three extracted, dummies on vssa
+     - 33.4 dB
+     - 103.5 dB
+
+The CMFB's extraction is symmetric between its halves to within 0.01 fF,
+and the capacitor array's sides differ by less than 0.3 fF on any coupling,
+so the error is not a difference between the halves. The CMFB adds 1.85 fF
+from cmc to each output beside its 20 fF sense capacitors, 1.13 fF from
+cmc to each refresh plate and 0.12 to 0.23 fF from vdda to each switched
+node. The array adds 4.7 % to every unit, and its a and b lines, which
+share the channels, couple across the sides by 16 fF (Ci1 top plates), 24
+fF (Ci1 bottom plates), 36 fF (Cs1 top plates) and 50 fF (Cs1 bottom
+plates), with 6.3 fF from each side's Ci1 bottom plate to the other side's
+top plate. The path by which these common-mode changes reach the first integrator's
+difference has not been found yet. It may be the chopper's fs/2 lock of
+section 4.26, whose DC error these loads would move. The PSRR rows stay in
+signoff/pending with their extracted figures.
+
+The planted fault of the OTA's cascode gates changes only cells/ota.spice.
+With the OTA drawn, the extracted netlist no longer matches that schematic,
+so signoff gives the ``ota_gain`` runs no value, and a run that gives no
+value is no catch. The fault stays listed as missed in signoff/pending.
+The layout's own planted fault (tests/faults/caparray1_unit_on_ci.patch)
+types one Cs1 unit of side a as a Ci1 unit in the placement pattern, and
+LVS of signoff/caparray1.toml catches it (Cs1a 363 um2 against 484 um2).

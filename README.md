@@ -33,8 +33,11 @@ capacitor Cg and a passive summer in front of a StrongARM comparator.
 
 ## 2. Results
 
-Every figure below comes from the schematic, because no block is drawn yet,
-and was made by the whole sign-off run `signoff run signoff/ponsig.toml`,
+The first integrator's OTA, CMFB and capacitor array are drawn (section 3),
+and every bench that holds them simulates their extracted netlists, while
+the other blocks are simulated from their schematics. The Source column
+says which. Every figure below was made by the whole sign-off run
+`signoff run signoff/ponsig.toml` of the clean-clone CI of this revision,
 which also writes them to build/signoff/ponsig/spec/table.md. Rows not met,
 and parts not built yet, are listed in signoff/pending.
 
@@ -42,49 +45,81 @@ The table below gives each row of the specification and each budget row of
 the design, with the worst figure over the corners (tt, ss_cold at 0.9 V and
 0 C, ff_hot at 1.1 V and 70 C) and the bench that made it.
 
-| Row | Limit | Worst figure | Where | Bench | Status |
-|---|---|---|---|---|---|
-| SNDR in 250 Hz, -4 dBFS 78.125 Hz tone, 1024 clocks | at least 50 dB | 56.6 dB | tt | mod_tone | met |
-| OTA DC gain | at least 38 dB | 50.1 dB | ff_hot | ota_ac | met |
-| Integrator loop phase margin | at least 60 deg | 86.7 deg | ff_hot | ota_ac | met |
-| CMFB loop phase margin, both integrators, both phases | at least 60 deg | 86.4 deg | ff_hot | cmfb_loop | met |
-| First-integrator PSRR at 250 Hz, chopped, three mismatch samples | at least 45 dB | 26.1 dB | tt, sample 2 | psrr | missed, pending |
-| Channel PSRR at 250 Hz, both integrators, three mismatch samples | at least 45 dB | 20.3 dB | tt, sample 2 | psrr | missed, pending |
-| Floor of the PSRR record, as a rejection | at least 65 dB | 28.5 dB | tt, sample 2 | psrr | missed, pending |
-| First-integrator PSRR without mismatch | at least 45 dB | 41.9 dB | ss_cold | psrr_nominal | missed, pending |
-| Raw OTA offset, worst of 30 samples | at most 10 mV | 5.8 mV | tt, sample 8 | ota_ac | met |
-| Input-well junction current over tail current, worst kick | at most 1 % | 0.00043 % | ss_cold, 70 C | junction | met |
-| DC mean error at +/- half scale, 256 clocks | at most 2 % FS | 0.78 % FS | tt | mod_dc | met |
-| DC mean error with mismatch, three samples | at most 2 % FS | 0.78 % FS | tt, sample 1 | mod_dc | met |
-| DOUT changes outside the decision window, DC records | none | 20 | ss_cold | mod_dc | missed, pending |
-| DOUT changes outside the decision window, tone record | none | 16 | tt | mod_tone | missed, pending |
-| Supply current, VDDA and VDDD | at most 2 uA (stretch 1.2 uA) | 0.58 uA | tt | supply | met |
-| Power-up to settled common modes and running bitstream | at most 2000 us | 1720 us | ss_cold | startup | met |
-| Peak bootstrapped gate | at most 1.8 V | 1.779 V | ff_hot | bootswitch_tran | met |
-| Largest voltage across a bootstrap device | at most 1.8 V | 1.780 V | ff_hot | bootswitch_tran | met |
-| Bootstrapped gate drive at 0.75 V input | at least 0.86 V | 0.865 V | ss_cold | bootswitch_tran | met |
-| Input sampling error at the end of ph1d | at most 0.1 % | 0.0012 % | ff_hot | bootswitch_tran | met |
-| Input switch leakage | at most 16 pA | 2.8 pA | ff_hot | bootswitch_tran | met |
-| Clock non-overlap | at least 20 ns | 36 ns | ff_hot | clkgen_tran | met |
-| Comparator sign at +/- 1 mV | correct | correct | every corner | comparator_tran | met |
+| Row | Limit | Worst figure | Where | Bench | Source | Status |
+|---|---|---|---|---|---|---|
+| SNDR in 250 Hz, -4 dBFS 78.125 Hz tone, 1024 clocks | at least 50 dB | 63.0 dB | tt | mod_tone | extracted core | met |
+| OTA DC gain | at least 38 dB | 50.1 dB | ff_hot | ota_ac | extracted core | met |
+| Integrator loop phase margin | at least 60 deg | 86.2 deg | ff_hot | ota_ac | extracted core | met |
+| CMFB loop phase margin, both integrators, both phases | at least 60 deg | 86.6 deg | ff_hot | cmfb_loop | extracted core | met |
+| First-integrator PSRR at 250 Hz, chopped, three mismatch samples | at least 45 dB | 22.7 dB | ss_cold, sample 2 | psrr | extracted core | missed, pending |
+| Channel PSRR at 250 Hz, both integrators, three mismatch samples | at least 45 dB | 15.8 dB | ss_cold, sample 2 | psrr | extracted core | missed, pending |
+| Floor of the PSRR record, as a rejection | at least 65 dB | 23.2 dB | tt, sample 2 | psrr | extracted core | missed, pending |
+| First-integrator PSRR without mismatch | at least 45 dB | 28.4 dB | ss_cold | psrr_nominal | extracted core | missed, pending |
+| Raw OTA offset, worst of 30 samples | at most 10 mV | 7.2 mV | tt, sample 26 | ota_ac | extracted core | met |
+| Input-well junction current over tail current, worst kick | at most 1 % | 0.00090 % | ss_cold, 0 C | junction | extracted core | met |
+| DC mean error at +/- half scale, 256 clocks | at most 2 % FS | 0.78 % FS | tt | mod_dc | extracted core | met |
+| DC mean error with mismatch, three samples | at most 2 % FS | 0.78 % FS | tt, sample 3 | mod_dc | extracted core | met |
+| DOUT changes outside the decision window, DC records | none | 57 | ss_cold | mod_dc | extracted core | missed, pending |
+| DOUT changes outside the decision window, tone record | none | 12 | tt | mod_tone | extracted core | missed, pending |
+| Supply current, VDDA and VDDD | at most 2 uA (stretch 1.2 uA) | 0.58 uA | tt | supply | extracted core | met |
+| Power-up to settled common modes and running bitstream | at most 2000 us | 1532 us | ss_cold | startup | extracted core | met |
+| Peak bootstrapped gate | at most 1.8 V | 1.779 V | ff_hot | bootswitch_tran | schematic | met |
+| Largest voltage across a bootstrap device | at most 1.8 V | 1.780 V | ff_hot | bootswitch_tran | schematic | met |
+| Bootstrapped gate drive at 0.75 V input | at least 0.86 V | 0.865 V | ss_cold | bootswitch_tran | schematic | met |
+| Input sampling error at the end of ph1d | at most 0.1 % | 0.0012 % | ff_hot | bootswitch_tran | schematic | met |
+| Input switch leakage | at most 16 pA | 2.8 pA | ff_hot | bootswitch_tran | schematic | met |
+| Clock non-overlap | at least 20 ns | 36 ns | ff_hot | clkgen_tran | schematic | met |
+| Comparator sign at +/- 1 mV | correct | correct | every corner | comparator_tran | schematic | met |
 
-The whole run took 21 min 53 s of wall time on 8 cores and 136 CPU-minutes
-(design notes, section 2). The planted fault of the OTA's cascode gates is
-no longer caught by the gain row and is listed in signoff/pending. At the
-four corner crossings (design notes, section 6) three bootstrap rows are
-missed, and 30 mismatch samples at tt (section 5) meet the offset row in
-every sample.
+The whole CI run took 27 min 5 s of wall time on 8 cores and 170
+CPU-minutes, above the budget of 150 (design notes, section 2), which stands
+in signoff/pending. The planted fault of the OTA's cascode gates changes
+only the schematic, so with the OTA drawn it is no longer caught and is
+listed in signoff/pending, while the layout's planted fault is caught by
+LVS. The design notes (section 7) set these figures beside those of the
+schematic. At the four corner crossings (section 6, on the schematic) three
+bootstrap rows are missed, and 30 mismatch samples at tt meet the offset row
+in every sample.
 
 The model rows (peak SNDR at the worst corner, agreement with the
 transistors) and the sinc3 rows are not built yet and stand in
-signoff/pending, with the layouts, the remaining planted faults and the
-datasheet. The PSRR and mismatch figures are fixed-seed samples of the
-kit's mismatch models. The unchopped AC PSRR of the first integrator is
-printed beside them (``psrr_unchopped``, 96.0 dB worst without mismatch).
+signoff/pending, with the remaining planted faults and the datasheet. The
+PSRR and mismatch figures are fixed-seed samples of the kit's mismatch
+models. The unchopped AC PSRR of the first integrator is printed beside
+them (`psrr_unchopped`, 65.8 dB worst without mismatch, extracted core).
 
-## 3. Use
+## 3. Layout
 
-The project needs the sign-off tool `signoff`, ngspice 45 and the SKY130 PDK
+The first integrator's OTA, CMFB and capacitor array are drawn by the Magic
+scripts in layout/, from the kit's device generators, and `make layout`
+writes their GDS to build/layout/. The same OTA and CMFB serve the second
+integrator. Each cell is signed off alone by its own configuration, which
+checks DRC in Magic and KLayout, LVS and one row on its extracted netlist
+at tt, ss_cold and ff_hot. The table below is from the clean-clone CI run
+of this revision.
+
+| Cell | Configuration | Area | Row on the extracted cell | Worst figure | Verdict |
+|---|---|---|---|---|---|
+| ota | signoff/ota.toml | 11894 um2 | DC gain, at least 38 dB | 50.1 dB at ff_hot | SIGNOFF PASS |
+| cmfb | signoff/cmfb.toml | 398 um2 | CMFB loop phase margin, at least 60 deg | 86.5 deg at ff_hot | SIGNOFF PASS |
+| caparray1 | signoff/caparray1.toml | 22779 um2 | a1 = Cs1/Ci1 against 1/4, within 0.5 % | -0.0013 % at ss_cold | SIGNOFF PASS |
+
+The OTA's input pair stands in a column of six n-wells (dummy, A, B, B, A,
+dummy), the sinks and sources of the two sides are interleaved, and the
+NMOS and PMOS regions have their own guard rings. The capacitor array holds
+Cs1 and Ci1 of both sides in a point-symmetric pattern inside a ring of
+dummy units, with Cg below it. The pictures below were made by
+`make pictures` (scripts/layout_png.py).
+
+![OTA](doc/images/ota_layout.png)
+
+![CMFB](doc/images/cmfb_layout.png)
+
+![Capacitor array](doc/images/caparray1_layout.png)
+
+## 4. Use
+
+The project needs the sign-off tool `signoff`, ngspice 45, Magic, netgen, KLayout and the SKY130 PDK
 under `$PDK_ROOT`, as installed on the project's machines. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. While
 rows or parts stand in signoff/pending the run ends in SIGNOFF OPEN.
@@ -93,14 +128,17 @@ Two commands do all set-up:
 
 | Command | What it does |
 |---|---|
-| `make run` | Installs the Python packages, then runs the whole modulator at tt with the -4 dBFS tone and prints its figures (about 20 minutes of one core). |
-| `make test` | Installs the Python packages, runs the script tests, then runs `signoff run` whole on each configuration in signoff/ (about 22 minutes on 8 cores and 140 CPU-minutes). |
+| `make run` | Installs the Python packages, builds the layouts and the OTA's merged extraction, then runs the whole modulator at tt with the -4 dBFS tone and prints its figures (about 20 minutes of one core). |
+| `make test` | Installs the Python packages, builds the layouts and the OTA's merged extraction, runs the script tests, then runs `signoff run` whole on each configuration in signoff/ (about 27 minutes on 8 cores and 170 CPU-minutes). |
 
-`make tolerance`, `make mismatch` and `make crossings` run the studies of the
-design notes outside CI. `make sim BENCH=name CORNER=ss_cold` runs one bench
+`make layout` writes the GDS of the drawn cells, `make extract` adds the
+OTA's merged extraction that the modulator's benches simulate, and
+`make pictures` redraws the layout pictures. `make tolerance`,
+`make mismatch` and `make crossings` run the studies of the design notes
+outside CI. `make sim BENCH=name CORNER=ss_cold` runs one bench
 at one corner while designing.
 
-## 4. Pins
+## 5. Pins
 
 The modulator's pins are listed in the table below, with the bench source
 that every testbench uses.
@@ -118,14 +156,15 @@ that every testbench uses.
 Full scale is VREFP - VREFN = 0.5 V differential, and u = (INP - INN) /
 (VREFP - VREFN).
 
-## 5. Files
+## 6. Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit per leaf block, and the parents integrator1, integrator2 and modulator, which hold instances only |
+| layout/ | Magic scripts of the drawn cells |
 | benches/ | Plain ngspice testbenches, one per row group |
-| scripts/ | Spectrum, DC-mean and PSRR post scripts, and the ideal difference equations |
+| scripts/ | Spectrum, DC-mean and PSRR post scripts, the ideal difference equations, the extraction merge and the layout pictures |
 | studies/ | The corner crossings, a configuration that CI never runs |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| signoff/ | The sign-off configurations (the modulator's and one for each drawn cell), the locked limits and the pending list |
 | tests/ | Script tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | Design-review findings and design notes |
+| doc/ | Design-review findings, design notes and the layout pictures |

@@ -121,11 +121,16 @@ figures at a larger step.
 ===============
 
 With the first integrator's core extracted (section 7), the clean-clone
-``.ci/run`` of this revision took 27 min 5 s of wall time on 8 cores and
-170 CPU-minutes of user time (10194 s, from ``/usr/bin/time``), above the
-budget of 150 CPU-minutes and within the aim of 30 minutes. Nearly all of
-it is the modulator's configuration, whose benches are listed in the table
-below, summed over their runs from the start and end of each run's files.
+``.ci/run`` of commit d4cc689, whose circuits, benches and scripts this
+revision keeps, took 23 min 6 s of wall time on 8 cores and 144 CPU-minutes
+of user time (8633 s, from ``/usr/bin/time``), within the budget of 150
+CPU-minutes and the aim of 30 minutes. The clean-clone run of the same code
+at commit a2d7813 took 27 min 5 s and 170 CPU-minutes and printed the same
+figures to the last digit, so the machine alone moved the CPU time by
+15 %, and the margin to the budget lies within that spread. Nearly all
+of the time is the modulator's configuration, whose benches are listed in
+the table below for the run of d4cc689, summed over their runs from the
+start and end of each run's files.
 
 .. list-table::
    :header-rows: 1
@@ -135,39 +140,37 @@ below, summed over their runs from the start and end of each run's files.
      - Seconds
    * - ``mod_dc`` (two 320-clock records a run)
      - 6
-     - 4480
+     - 3908
    * - ``psrr`` (168 clocks, with mismatch)
      - 9
-     - 2537
+     - 2116
    * - ``mod_tone`` (1088 clocks)
      - 1
-     - 1108
+     - 935
    * - ``psrr_nominal``
      - 3
-     - 811
+     - 613
    * - ``junction``
      - 6
-     - 415
+     - 358
    * - ``startup``
      - 3
-     - 267
+     - 229
    * - all others
      - 49
-     - 455
+     - 369
 
 The extracted core itself costs about what the schematic does. Runs at tt
 started together on this machine, four at a time, each on the schematic
 (``--schematic``) and on the extracted core, took 648 s and 643 s for
 ``mod_dc``, 184 s and 201 s for ``psrr_nominal``, and 71 s and 70 s for
-``startup`` (two at a time). In the CI run, with eight runs at a time, a
-DC run took 747 s on average. The clean-clone runs of the last two
-revisions on the schematic, before the layout, measured 131 and 134
-CPU-minutes (20 min 12 s and 20 min 35 s), on the machine of that time, and
-why this run measured 170 is not known yet. The schematic's DC run at tt
-took 648 s here with four runs at a time, where the last sign-off run on
-the schematic averaged 646 s a DC run with eight at a time, so this
-machine may be slower under a full load. A larger maximum time step saves little (section 1). The
-CPU budget is listed as missed in signoff/pending.
+``startup`` (two at a time). In the two CI runs, with eight runs at a time,
+a DC run took 651 s and 747 s on average. The clean-clone runs of the last
+two revisions on the schematic, before the layout, measured 131 and 134
+CPU-minutes (20 min 12 s and 20 min 35 s) on the machine of that time. A
+larger maximum time step saves little (section 1). Because one of the two
+runs of this code exceeded the budget, the CPU budget stays listed in
+signoff/pending until a run shows it met with margin.
 
 The whole run of ``signoff run signoff/ponsig.toml`` on the schematic,
 before the layout, took 21 min 53 s of wall time on 8 cores and 136 CPU-minutes
@@ -211,8 +214,8 @@ whose DC sweep now spans only the kick's forward bias of the wells: the
 figures were unchanged (0.000092 % at tt, 0.00017 % at ss_cold, 0.000051 %
 at ff_hot, on the cells of that moment), and a run takes about 76 s
 instead of 400 s. A clean-clone ``.ci/run`` of the earlier configuration
-took 23 min 53 s and 162 CPU-minutes; that of this revision is not recorded
-here. This run ended in SIGNOFF FAIL, because
+took 23 min 53 s and 162 CPU-minutes; the clean-clone runs of the revision
+of this run are given above. This run ended in SIGNOFF FAIL, because
 ``psrr_systematic`` read 41.9 dB at ss_cold and was not yet in
 signoff/pending; it stands there now (section 4.26), and the run ends in
 SIGNOFF OPEN while the rows and parts in signoff/pending stand.
@@ -862,8 +865,8 @@ the first integrator. The floor and the spread come from slips of the
 chopper's phase (section 4.26).
 
 With the first integrator's core extracted (section 7), the 30 samples of
-``ota_ac`` that the sign-off run makes at tt (clean-clone CI of this
-revision) read raw offsets of 0.97 to 7.21 mV (sample 26; mean 3.95 mV,
+``ota_ac`` that the sign-off run makes at tt (clean-clone CI of commit
+d4cc689) read raw offsets of 0.97 to 7.21 mV (sample 26; mean 3.95 mV,
 sigma 1.63 mV of the larger magnitude) and gains of 57.8 to 59.4 dB. The
 seeds now draw other values, because the input pair is drawn as halves and
 the extracted units are merged (section 7.2). The PSRR samples of
@@ -997,7 +1000,7 @@ the schematics. The same OTA and CMFB serve the second integrator.
 ---------------
 
 The table below gives each cell's sign-off, from the clean-clone CI run of
-this revision (``signoff run signoff/CELL.toml``), on Magic's extraction.
+commit d4cc689 (``signoff run signoff/CELL.toml``), on Magic's extraction.
 Each cell's own configuration takes the blocks that its bench needs and
 that are not drawn from their schematics.
 
@@ -1201,8 +1204,8 @@ below, each with its cause and fix.
 
 The table below sets the figures of the last sign-off run on the schematic
 (section 2, with the estimated wire loads) beside those with the three
-cells extracted, from the sign-off run of the clean-clone CI of this
-revision (``signoff run signoff/ponsig.toml``). Every other block is still
+cells extracted, from the sign-off run of the clean-clone CI of commit
+d4cc689 (``signoff run signoff/ponsig.toml``). Every other block is still
 simulated from its schematic. Each figure is the worst over the corners,
 and over the samples where the row has them.
 

@@ -37,9 +37,10 @@ The first integrator's OTA, CMFB and capacitor array are drawn (section 3),
 and every bench that holds them simulates their extracted netlists, while
 the other blocks are simulated from their schematics. The Source column
 says which. Every figure below was made by the whole sign-off run
-`signoff run signoff/ponsig.toml` of the clean-clone CI of this revision,
-which also writes them to build/signoff/ponsig/spec/table.md. Rows not met,
-and parts not built yet, are listed in signoff/pending.
+`signoff run signoff/ponsig.toml` in the clean-clone CI of commit d4cc689,
+whose circuits and benches this revision keeps. The run also writes them to
+build/signoff/ponsig/spec/table.md. Rows not met, and parts not built yet,
+are listed in signoff/pending.
 
 The table below gives each row of the specification and each budget row of
 the design, with the worst figure over the corners (tt, ss_cold at 0.9 V and
@@ -71,15 +72,16 @@ the design, with the worst figure over the corners (tt, ss_cold at 0.9 V and
 | Clock non-overlap | at least 20 ns | 36 ns | ff_hot | clkgen_tran | schematic | met |
 | Comparator sign at +/- 1 mV | correct | correct | every corner | comparator_tran | schematic | met |
 
-The whole CI run took 27 min 5 s of wall time on 8 cores and 170
-CPU-minutes, above the budget of 150 (design notes, section 2), which stands
-in signoff/pending. The planted fault of the OTA's cascode gates changes
-only the schematic, so with the OTA drawn it is no longer caught and is
-listed in signoff/pending, while the layout's planted fault is caught by
-LVS. The design notes (section 7) set these figures beside those of the
-schematic. At the four corner crossings (section 6, on the schematic) three
-bootstrap rows are missed, and 30 mismatch samples at tt meet the offset row
-in every sample.
+The clean-clone CI run of the same code at commit d4cc689 took 23 min 6 s of
+wall time on 8 cores and 144 CPU-minutes, within the budget of 150, while
+its run at commit a2d7813 took 170, so the budget stays listed in
+signoff/pending (design notes, section 2). The planted fault of the OTA's
+cascode gates changes only the schematic, so with the OTA drawn it is no
+longer caught and is listed in signoff/pending, while the layout's planted
+fault is caught by LVS. The design notes (section 7) set these figures
+beside those of the schematic. At the four corner crossings (section 6, on
+the schematic) three bootstrap rows are missed, and 30 mismatch samples at
+tt meet the offset row in every sample.
 
 The model rows (peak SNDR at the worst corner, agreement with the
 transistors) and the sinc3 rows are not built yet and stand in
@@ -96,7 +98,7 @@ writes their GDS to build/layout/. The same OTA and CMFB serve the second
 integrator. Each cell is signed off alone by its own configuration, which
 checks DRC in Magic and KLayout, LVS and one row on its extracted netlist
 at tt, ss_cold and ff_hot. The table below is from the clean-clone CI run
-of this revision.
+of commit d4cc689.
 
 | Cell | Configuration | Area | Row on the extracted cell | Worst figure | Verdict |
 |---|---|---|---|---|---|
@@ -129,7 +131,7 @@ Two commands do all set-up:
 | Command | What it does |
 |---|---|
 | `make run` | Installs the Python packages, builds the layouts and the OTA's merged extraction, then runs the whole modulator at tt with the -4 dBFS tone and prints its figures (about 20 minutes of one core). |
-| `make test` | Installs the Python packages, builds the layouts and the OTA's merged extraction, runs the script tests, then runs `signoff run` whole on each configuration in signoff/ (about 27 minutes on 8 cores and 170 CPU-minutes). |
+| `make test` | Installs the Python packages, builds the layouts and the OTA's merged extraction, runs the script tests, then runs `signoff run` whole on each configuration in signoff/ (23 to 27 minutes on 8 cores and 144 to 170 CPU-minutes). |
 
 `make layout` writes the GDS of the drawn cells, `make extract` adds the
 OTA's merged extraction that the modulator's benches simulate, and

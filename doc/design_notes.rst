@@ -1323,10 +1323,21 @@ node. The array adds 4.7 % to every unit, and its a and b lines, which
 share the channels, couple across the sides by 16 fF (Ci1 top plates), 24
 fF (Ci1 bottom plates), 36 fF (Cs1 top plates) and 50 fF (Cs1 bottom
 plates), with 6.3 fF from each side's Ci1 bottom plate to the other side's
-top plate. The path by which these common-mode changes reach the first integrator's
-difference has not been found yet. It may be the chopper's fs/2 lock of
-section 4.26, whose DC error these loads would move. The PSRR rows stay in
-signoff/pending with their extracted figures.
+top plate.
+
+Runs with the CMFB's extracted netlist stripped of one class of coupling
+(``extracted`` pointed at an edited copy of Magic's netlist, the other two
+cells schematic, ``psrr_nominal`` at ff_hot) narrowed the CMFB's share. With
+its couplings to vdda removed the record read 50.7 dB, with those to cmc
+removed 42.6 dB, and with those to the four clock lines removed 90.0 dB
+(floor 68.7 dB). The clock couplings are 0.003 to 0.041 fF to each switched
+node. A 30 mV ripple of the clock swing moves about 1e-18 C through the
+largest of them, about 1 uV at the input a clock, so it can reach 43 dB
+only by adding up over tens of clocks, as the fs/2 lock of section 4.26
+would let it, or the error is numerical, charge far under the charge
+tolerance on nodes driven by fast clock edges (section 4.24). Neither has
+been shown yet. The PSRR rows stay in signoff/pending with their extracted
+figures.
 
 The planted fault of the OTA's cascode gates changes only cells/ota.spice.
 With the OTA drawn, the extracted netlist no longer matches that schematic,

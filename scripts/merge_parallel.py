@@ -61,7 +61,6 @@ def parse_mosfet(line):
 def merge(lines):
     """Return the merged lines and (devices in, devices out)."""
     groups = {}
-    order = []
     out = []
     devices_in = 0
     for line in lines:
@@ -73,7 +72,6 @@ def merge(lines):
             continue
         devices_in += 1
         name, drain, gate, source, bulk, model, params = device
-        params = dict(params)
         if drain > source:
             drain, source = source, drain
             params["as"], params["ad"] = params.get("ad", "0"), params.get("as", "0")
@@ -82,7 +80,6 @@ def merge(lines):
         key = (model, drain, gate, source, bulk, size)
         if key not in groups:
             groups[key] = {"name": name, "count": 0, "sums": dict.fromkeys(JUNCTION, 0.0)}
-            order.append(key)
             out.append(key)
         group = groups[key]
         group["count"] += 1
@@ -103,7 +100,7 @@ def merge(lines):
         if count > 1:
             fields += [f"m={count}", f"mult={count}"]
         merged.append(" ".join(fields) + "\n")
-    return merged, devices_in, len(order)
+    return merged, devices_in, len(groups)
 
 
 def main():

@@ -47,20 +47,26 @@ set num_threads=1
 option reltol=1e-3
 set wr_singlescale
 set wr_vecnames
-save dout inp inn vrefp vrefn clk xmod.ph2d
+save dout inp inn vrefp vrefn clk xmod.ph2d xmod.y1p xmod.y1n xmod.y2p
++    xmod.y2n
 
 * 64 settling clocks, then 256 counted, each bit read 1 us before the next
-* rising CLK edge by the post script. The raw time points are written,
+* rising CLK edge by the post script. y1 and y2 serve the model's testbench,
+* which runs this deck too. The raw time points are written,
 * because the decision window is checked against edges that a 1 us grid
 * would blur.
 tran 1u 20.016m 0 1u
 let ph2d = v(xmod.ph2d)
-wrdata dc_pos.txt v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(clk) ph2d
+let y1 = v(xmod.y1p) - v(xmod.y1n)
+let y2 = v(xmod.y2p) - v(xmod.y2n)
+wrdata dc_pos.txt v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(clk) ph2d y1 y2
 
 alter vinp dc = 0.375
 alter vinn dc = 0.625
 tran 1u 20.016m 0 1u
 let ph2d = v(xmod.ph2d)
-wrdata dc_neg.txt v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(clk) ph2d
+let y1 = v(xmod.y1p) - v(xmod.y1n)
+let y2 = v(xmod.y2p) - v(xmod.y2n)
+wrdata dc_neg.txt v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(clk) ph2d y1 y2
 .endc
 .end

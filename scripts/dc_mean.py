@@ -7,6 +7,7 @@ import argparse
 import numpy as np
 
 import bitstream
+import ideal_loop
 from bitstream import RecordError
 
 
@@ -33,6 +34,46 @@ def mean_figures(positive, negative):
         "mean_error_pct": 100.0 * error,
         "dout_glitches":  positive.glitches + negative.glitches,
     }
+
+
+def corrected_mean(bits, y1, y2, a1=ideal_loop.A1, g=ideal_loop.G):
+    """Input estimate of a DC record, free of the first integrator's end state.
+
+    Summing y1[n+1] = y1[n] + a1 (u - v[n]) - g y2[n] over the N bits gives
+    mean(u - v) = (y1[N] - y1[0] + g sum(y2)) / (a1 N). y1 holds the N + 1
+    states around the bits, y2 the N states that each step used, in full-scale
+    units.
+    """
+    bits = np.asarray(bits, dtype=float)
+    y1 = np.asarray(y1, dtype=float)
+    y2 = np.asarray(y2, dtype=float)
+    count = bits.size
+    if count == 0 or y1.size != count + 1 or y2.size != count:
+        raise RecordError(f"corrected mean needs N bits, N + 1 states of y1 "
+                          f"and N of y2, got {count}, {y1.size} and {y2.size}")
+    return float(np.mean(bits) + (y1[-1] - y1[0] + g * np.sum(y2)) / (a1 * count))
+
+
+def read_states(name, start, count, period=bitstream.PERIOD):
+    """y1 and y2 at the end of each ph2, from one clock before the window.
+
+    Sample k is taken where bit k is read, 1 us before a rising CLK edge, so
+    the state one period earlier is the one that bit's step started from.
+    Both come in full-scale units, over VREFP - VREFN at the same instant.
+    """
+    path = bitstream.run_path(name)
+    waveform = bitstream.read_waveform(path)
+    times = start + period * np.arange(-1, count)
+    bitstream.check_cover(waveform["time"], times[0], times[-1], path)
+    time = waveform["time"]
+    reference = np.interp(times, time,
+                          bitstream.column(waveform, "vrefp", path)
+                          - bitstream.column(waveform, "vrefn", path))
+    if not np.all(reference > 0.0):
+        raise RecordError(f"{path}: VREFP - VREFN is not positive")
+    y1 = np.interp(times, time, bitstream.column(waveform, "y1", path)) / reference
+    y2 = np.interp(times, time, bitstream.column(waveform, "y2", path)) / reference
+    return y1, y2
 
 
 # ----------------------------------------------------------------------------

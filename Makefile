@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/ponsig.toml
 
-.PHONY: setup run test pytest layout extract pictures signoff sim tolerance mismatch crossings clean
+.PHONY: setup run test pytest layout extract pictures signoff sim sinc3 tolerance mismatch crossings clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -65,6 +65,10 @@ pytest:
 
 sim: extract
 	signoff sim $(MAIN) $(BENCH) --corner $(or $(CORNER),tt)
+
+# Sinc3 testbench in Icarus, as the sinc3_sim bench runs it
+sinc3:
+	SIGNOFF_DIR=build/sinc3 sh tb/sinc3_sim.sh
 
 # ----------------------------------------------------------------------------
 # Studies outside CI, recorded in doc/design_notes.rst

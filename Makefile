@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/ponsig.toml
 
-.PHONY: setup run test pytest layout extract pictures signoff sim tolerance mismatch crossings clean
+.PHONY: setup run test pytest layout extract pictures flow signoff sim tolerance mismatch crossings clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -44,6 +44,12 @@ extract: layout
 pictures: layout
 	$(or $(PYTHON_EXE),python3) scripts/layout_png.py $(DRAWN:%=build/layout/%.gds) \
 	    --out doc/images
+
+# ----------------------------------------------------------------------------
+# Sinc3 through the stock OpenROAD flow on sky130hd, into build/flow
+# ----------------------------------------------------------------------------
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 # ----------------------------------------------------------------------------
 # Main run: whole modulator at tt, -4 dBFS tone

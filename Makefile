@@ -6,7 +6,7 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/ponsig.toml
 
-.PHONY: setup run test pytest layout extract pictures flow signoff sim sinc3 tolerance mismatch crossings clean
+.PHONY: setup run test pytest layout extract pictures flow signoff sim sinc3 sweep tolerance mismatch crossings clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -15,6 +15,8 @@ setup:
 	@command -v ngspice >/dev/null || { echo "setup: ngspice is not installed" >&2; exit 1; }
 	@command -v signoff >/dev/null || { echo "setup: signoff is not installed" >&2; exit 1; }
 	@command -v magic   >/dev/null || { echo "setup: magic is not installed" >&2; exit 1; }
+	@command -v iverilog >/dev/null || { echo "setup: iverilog is not installed" >&2; exit 1; }
+	@command -v openroad >/dev/null || { echo "setup: openroad is not installed" >&2; exit 1; }
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # ----------------------------------------------------------------------------
@@ -95,6 +97,15 @@ mismatch: extract
 crossings: extract
 	signoff sim studies/crossings.toml $(SHORTEST) --corner $(CROSSINGS) \
 	    --samples 0 -j $(JOBS) --out build/crossings
+
+# Model SNDR against level at the worst corner of the sign-off run, with
+# that corner's block parameters and worst mismatch offsets
+WORST ?= ss_cold
+
+sweep: extract
+	signoff sim $(MAIN) model --corner $(WORST) --out build/sweep
+	$(PYTHON) scripts/model_sweep.py build/sweep/spec/model/$(WORST)/tone.params \
+	    --corner $(WORST) --out doc/images
 
 clean:
 	rm -rf build

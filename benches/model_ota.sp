@@ -21,12 +21,14 @@ echo "cin2_f = $&cin2"
 * Input-referred noise
 * ----------------------------------------------------------------------------
 * .noise estimate of the differential input noise, referred through the
-* single-sided loop probe. Ten points a decade from 1 Hz put 10 Hz at index
-* 10 and 20 to 100 kHz at 43 to 50.
+* single-sided loop probe. The thermal density is read at 7.9 kHz (index
+* 39 of ten points a decade from 1 Hz), next to the fs/2 chop rate from
+* which chopping brings it to the band, because the referred density falls
+* again above the loop bandwidth. The 1/f coefficient comes from 10 Hz.
 noise v(o1p,o1n) vinj1p dec 10 1 100k
 setplot noise1
 let density1 = inoise_spectrum
-let white1 = sqrt(mean(density1[43,50]^2))
+let white1 = density1[39]
 let low1 = density1[10]
 let flicker1 = max(low1^2 - white1^2, 0)*10
 echo "white1_vrthz = $&white1"
@@ -35,7 +37,7 @@ setplot ac1
 noise v(o2p,o2n) vinj2p dec 10 1 100k
 setplot noise3
 let density2 = inoise_spectrum
-let white2 = sqrt(mean(density2[43,50]^2))
+let white2 = density2[39]
 let low2 = density2[10]
 let flicker2 = max(low2^2 - white2^2, 0)*10
 echo "white2_vrthz = $&white2"

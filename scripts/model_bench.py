@@ -204,16 +204,22 @@ def block_parameters(header, netlist, folder, temp_c):
     }
 
 
-def worst_offsets(header, netlist, folder, samples=SAMPLES):
-    """Both OTAs' raw offsets of the sample whose larger offset is worst."""
-    worst = None
+def worst_sample(samples):
+    """The (seed, offset1, offset2) whose larger offset magnitude is largest."""
+    if not samples:
+        raise BenchError("no mismatch sample")
+    return max(samples, key=lambda sample: max(abs(sample[1]), abs(sample[2])))
+
+
+def sample_offsets(header, netlist, folder, samples=SAMPLES):
+    """Both OTAs' raw offsets in mV for each fixed-seed sample."""
+    offsets = []
     for seed in range(1, samples + 1):
         figures = run_deck("benches/ota_offset.sp", sample_header(header, seed),
                            netlist, os.path.join(folder, f"offset_{seed}"))
         off1, off2 = need(figures, ["offset_int1_mv", "offset_int2_mv"], "ota_offset")
-        if worst is None or max(abs(off1), abs(off2)) > max(abs(worst[1]), abs(worst[2])):
-            worst = (seed, off1, off2)
-    return worst
+        offsets.append((seed, off1, off2))
+    return offsets
 
 
 # ----------------------------------------------------------------------------
@@ -269,6 +275,13 @@ def model_dc(parameters, u, folder, name):
     return plain, corrected
 
 
+def agreement_pct(pairs):
+    """Largest model against transistor difference, in percent of full scale."""
+    if not pairs:
+        raise BenchError("no DC record to compare")
+    return 100.0 * max(abs(model - transistor) for model, transistor in pairs)
+
+
 # ----------------------------------------------------------------------------
 # Transistor DC records
 # ----------------------------------------------------------------------------
@@ -309,7 +322,8 @@ def main():
 
     # Block parameters at this corner
     nominal = block_parameters(header, netlist, folder, temp_c)
-    seed, off1, off2 = worst_offsets(header, netlist, folder, options.samples)
+    seed, off1, off2 = worst_sample(sample_offsets(header, netlist, folder,
+                                                   options.samples))
     worst = dict(nominal, vos1=1e-3 * off1, vos2=1e-3 * off2)
     for name in ("a1", "g", "a2", "c1", "c2", "gain1", "gain2", "cp1", "cp2",
                  "tau1", "tau2", "slew1", "swing1", "swing2", "white1",
@@ -330,7 +344,7 @@ def main():
 
     # Transistor DC records at this corner, then the model at their inputs
     transistor = transistor_dc(header, netlist, os.path.join(folder, "mod_dc"), vdd)
-    agreement = 0.0
+    pairs = []
     for side, (expected, plain, corrected) in transistor.items():
         model_plain, model_corrected = model_dc(nominal, expected, folder, "dc_" + side)
         report[f"mean_{side}_transistor"] = plain
@@ -338,8 +352,8 @@ def main():
         report[f"corrected_{side}_transistor"] = corrected
         report[f"corrected_{side}_model"] = model_corrected
         report[f"expected_{side}"] = expected
-        agreement = max(agreement, abs(model_corrected - corrected))
-    report["agreement_pct"] = 100.0 * agreement
+        pairs.append((model_corrected, corrected))
+    report["agreement_pct"] = agreement_pct(pairs)
 
     bitstream.report(report)
 

@@ -6,7 +6,8 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/ponsig.toml
 
-.PHONY: setup run test pytest layout extract pictures signoff sim tolerance mismatch crossings clean
+.PHONY: setup run test pytest layout extract pictures plots signoff sim tolerance mismatch crossings \
+        overstress clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -44,6 +45,14 @@ extract: layout
 pictures: layout
 	$(or $(PYTHON_EXE),python3) scripts/layout_png.py $(DRAWN:%=build/layout/%.gds) \
 	    --out doc/images
+
+# Datasheet plots from fresh runs, made by scripts/plot_datasheet.py
+plots: setup extract
+	signoff sim $(MAIN) ota_ac --corner tt,ss_cold,ff_hot --samples 0 -j 2 \
+	    --out build/plots/ota
+	signoff sim $(MAIN) psrr --corner tt --samples 0 --out build/plots/psrr
+	$(PYTHON) scripts/plot_datasheet.py --loop build/plots/ota/spec/ota_ac \
+	    --psrr build/plots/psrr/spec/psrr/tt/psrr_tran.txt --out doc/images
 
 # ----------------------------------------------------------------------------
 # Main run: whole modulator at tt, -4 dBFS tone
@@ -85,6 +94,13 @@ mismatch: extract
 crossings: extract
 	signoff sim studies/crossings.toml $(SHORTEST) --corner $(CROSSINGS) \
 	    --samples 0 -j $(JOBS) --out build/crossings
+
+# Bootstrapped switch at 1.1 V, full-scale (over=0) and over-range (over=1)
+# pins, at ff_hot and at the hottest-gate crossing
+overstress: extract
+	signoff sim studies/crossings.toml overstress \
+	    --corner ff_hot,ff_high_cold_high --at over=0,1 -j 2 \
+	    --out build/overstress
 
 clean:
 	rm -rf build

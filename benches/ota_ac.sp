@@ -228,5 +228,10 @@ echo "pm_int1_deg = $&pm1"
 echo "pm_int2_deg = $&pm2"
 echo "loop_ugf_int1_hz = $&lugf1"
 echo "loop_ugf_int2_hz = $&lugf2"
+
+* Loop gain and phase for the datasheet plot (scripts/plot_datasheet.py)
+set wr_singlescale
+set wr_vecnames
+wrdata ota_loop.txt tmag1 tph1 tmag2 tph2
 .endc
 .end

@@ -129,8 +129,8 @@ def plot_psrr(path, out):
     supply_axis.set_xlabel("Time (ms)")
     supply_axis.set_xlim(1e3 * FIRST_CLOCK * PERIOD, 1e3 * time[-1])
     supply_axis.grid(True, linewidth=0.3)
-    figure.suptitle("Chopped integrators, 30 mV 250 Hz ripple, psrr at tt, "
-                    "extracted core", fontsize=9)
+    figure.suptitle("psrr at tt without mismatch, extracted core, 30 mV "
+                    "of 250 Hz ripple", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)

@@ -1,0 +1,1180 @@
+=====================================
+Ponsig datasheet
+=====================================
+
+1. Description
+==============
+
+Ponsig is the sensing-channel ADC of an implantable cardiac pacemaker on
+SKY130. It is a single-bit, second-order, feed-forward switched-capacitor
+delta-sigma modulator that runs from one 1.0 V cell (0.9 to 1.1 V) over 0 to
+70 C, clocked at 16 kHz with an oversampling ratio of 32 for a 250 Hz band.
+Its output is a bitstream on DOUT, which a sinc3 filter decimates by 32.
+
+The loop is a CIFF structure with two delaying integrators. The first
+integrator samples the input through bootstrapped NMOS switches onto Cs1
+(1 pF a side) and integrates onto Ci1 (4 pF), so a1 = 1/4. The second
+samples y1 onto Cs2 (0.25 pF) and integrates onto Ci2 (0.5 pF), so
+a2 = 1/2. A resonator capacitor Cg (25.6 fF, g = 0.0064) feeds -g y2 back
+into the first integrator and places the NTF zeros at 144 Hz. A passive
+summer adds u, y1 and y2 in the ratio 1 : 8 : 8 in front of a StrongARM
+comparator, whose bit selects VREFP or VREFN on Cs1 in the next phase.
+
+Both integrators use the same bulk-driven PMOS folded-cascode OTA, whose
+input devices each sit in their own n-well with the gate tied to VSSA and
+the signal on the well. The wells are held at VCMI, a replica of the input
+pair's source made in the bias cell. Each OTA carries two choppers, one on
+its inputs at VCMI and one on its outputs at VCM, which swap together at
+fs/2 (8 kHz), so every capacitor stays outside them and the feedback sign
+holds in both states. A switched-capacitor CMFB sets each OTA's output
+common mode to VCM.
+
+The block diagram is shown below. "ch" marks a chopper.
+
+.. code-block:: text
+
+                               +<--------------------- Cg, -g y2 ----------------------+
+                               |                                                       |
+                               +------- Ci1 -------+               +------- Ci2 -------+
+                               v                   |               |                   |
+    INP, INN +-> boot --> Cs1 -+-> ch > OTA1 > ch -+-- y1 --> Cs2 -+-> ch > OTA2 > ch -+-- y2
+             |   switch    ^            CMFB       |                        CMFB       |
+             |             |                       |                                   |
+             |      VREFP or VREFN                 | c1 = 8                    c2 = 8  |
+             |      by the bit (DAC)               v                                   |
+             +----------------------------> passive summer <---------------------------+
+                                                   |
+                                                   v
+                                         StrongARM + SR latch --> DOUT
+
+    CLK   --> clock generator --> ph1, ph1d, ph2, ph2d, latch, chop, chopb
+    IBIAS --> bias            --> pb, pc, nb, nc, VCMI
+
+2. Pins
+=======
+
+The modulator's pins are listed in the table below, with the source that
+every testbench drives them from. Full scale is VREFP - VREFN = 0.5 V
+differential, and u = (INP - INN) / (VREFP - VREFN).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Direction
+     - Normal level
+     - Minimum
+     - Maximum
+     - Bench source
+   * - VDDA
+     - analog supply
+     - input
+     - 1.0 V
+     - 0.9 V
+     - 1.1 V
+     - ideal source, tied to VDDD (one cell)
+   * - VDDD
+     - digital supply
+     - input
+     - 1.0 V
+     - 0.9 V
+     - 1.1 V
+     - ideal source, tied to VDDA (one cell)
+   * - VSSA, VSSD
+     - ground
+     - supply
+     - 0 V
+     - 0 V
+     - 0 V
+     - ideal source
+   * - INP, INN
+     - analog
+     - input
+     - VCM +/- 0.125 V at half scale, +/- 0.25 V at full scale
+     - 0 V
+     - VDDA
+     - 10 kOhm
+   * - VREFP
+     - analog reference
+     - input
+     - 0.75 V
+     - not characterised
+     - not characterised
+     - 1 kOhm
+   * - VREFN
+     - analog reference
+     - input
+     - 0.25 V
+     - not characterised
+     - not characterised
+     - 1 kOhm
+   * - VCM
+     - analog reference
+     - input
+     - 0.50 V
+     - not characterised
+     - not characterised
+     - 1 kOhm
+   * - IBIAS
+     - bias current
+     - input, current into the chip
+     - 50 nA
+     - not characterised
+     - not characterised
+     - current source, 100 MOhm in parallel
+   * - CLK
+     - digital
+     - input
+     - 16 kHz, 50 % duty, 20 ns edges
+     - 0 V
+     - VDDD
+     - 1 kOhm
+   * - DOUT
+     - digital
+     - output
+     - VDDD logic, valid from the falling CLK edge to the next
+     - 0 V
+     - VDDD
+     - 100 fF load
+
+The minimum and maximum are the operating range for the supplies and the
+absolute limits for the input and clock pins. The references and the bias
+current were simulated at their normal values only. The bootstrapped input
+switch exceeds its 1.8 V limit with an input pin at VDDA (section 6.4).
+
+3. Conditions and sources of the figures
+========================================
+
+Every figure was simulated at the three corners in the table below. Passives
+are the kit's resistor and capacitor corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.0 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 0.9 V
+     - 0 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.1 V
+     - 70 C
+     - low
+
+The first integrator's OTA, CMFB and capacitor array are drawn, and every
+bench that holds them simulates their extracted netlists (capacitance only,
+from Magic). The second integrator uses the same extracted OTA and CMFB.
+Its capacitors, the bias cell, the choppers, the switches, the summer, the
+comparator, the clock generator and the bootstrapped switches are simulated
+from their schematics. Each table names its source.
+
+The runs quoted in this datasheet are listed in the table below. Runs B, S,
+C, P and O were made on the cells and benches of commit bbad0fd after
+``make extract``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - What it holds
+   * - CI
+     - ``signoff run signoff/ponsig.toml``, clean-clone CI of commit d4cc689,
+       whose circuits and benches this revision keeps
+     - every row of section 4, worst figure over the corners and samples
+   * - B
+     - ``signoff sim signoff/ponsig.toml ota_ac cmfb_loop comparator_tran
+       clkgen_tran bootswitch_tran --corner tt,ss_cold,ff_hot -j 2 --out
+       build/blocks``
+     - block figures of section 5, and 30 mismatch samples of ``ota_ac`` at
+       each corner
+   * - S
+     - ``signoff sim signoff/ponsig.toml switch_table --corner
+       tt,ss_cold,ff_hot -j 2 --out build/switches``
+     - switch table of section 6 (schematic devices, bias cell for VCMI and
+       nb)
+   * - C
+     - ``signoff sim signoff/ponsig.toml supply startup --corner
+       tt,ss_cold,ff_hot -j 1 --out build/chip``
+     - supply current and start-up at each corner (section 4)
+   * - P
+     - ``signoff sim signoff/ponsig.toml psrr --corner tt --samples 0 --out
+       build/plots/psrr``
+     - PSRR record of figure 1, without mismatch
+   * - O
+     - ``signoff sim studies/crossings.toml overstress --corner
+       ff_hot,ff_high_cold_high --at over=0,1 -j 2 --out build/overstress``
+       (``make overstress``)
+     - bootstrapped switch at the pin limits (section 6.4)
+
+4. Electrical characteristics
+=============================
+
+The table below gives each row of the specification and each budget row of
+the design with the worst figure over the corners, from run CI. Rows that
+are missed are marked so, with their figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Worst figure
+     - Where
+     - Bench
+     - Source
+     - Status
+   * - SNDR in 250 Hz, -4 dBFS 78.125 Hz tone, 1024 clocks
+     - at least 50 dB
+     - 63.0 dB
+     - tt
+     - ``mod_tone``
+     - extracted core
+     - met
+   * - DC mean error at +/- half scale, 256 clocks
+     - at most 2 % FS
+     - 0.78 % FS
+     - tt
+     - ``mod_dc``
+     - extracted core
+     - met
+   * - DC mean error with mismatch, three samples
+     - at most 2 % FS
+     - 0.78 % FS
+     - tt, sample 3
+     - ``mod_dc``
+     - extracted core
+     - met
+   * - Supply current, VDDA and VDDD
+     - at most 2 uA
+     - 0.58 uA
+     - tt
+     - ``supply``
+     - extracted core
+     - met
+   * - Power-up to settled common modes and running bitstream
+     - at most 2000 us
+     - 1532 us
+     - ss_cold
+     - ``startup``
+     - extracted core
+     - met
+   * - First-integrator PSRR at 250 Hz, chopped, three mismatch samples
+     - at least 45 dB
+     - 22.7 dB
+     - ss_cold, sample 2
+     - ``psrr``
+     - extracted core
+     - missed
+   * - Channel PSRR at 250 Hz, both integrators, three mismatch samples
+     - at least 45 dB
+     - 15.8 dB
+     - ss_cold, sample 2
+     - ``psrr``
+     - extracted core
+     - missed
+   * - Floor of the PSRR record, as a rejection
+     - at least 65 dB
+     - 23.2 dB
+     - tt, sample 2
+     - ``psrr``
+     - extracted core
+     - missed
+   * - First-integrator PSRR without mismatch
+     - at least 45 dB
+     - 28.4 dB
+     - ss_cold
+     - ``psrr_nominal``
+     - extracted core
+     - missed
+   * - First-integrator PSRR in AC, choppers held straight (printed for
+       comparison)
+     - 45 dB, not binding
+     - 65.8 dB
+     - ff_hot
+     - ``psrr_ac``
+     - extracted core
+     - met
+   * - DOUT changes outside the decision window, DC records
+     - none
+     - 57
+     - ss_cold
+     - ``mod_dc``
+     - extracted core
+     - missed
+   * - DOUT changes outside the decision window, tone record
+     - none
+     - 12
+     - tt
+     - ``mod_tone``
+     - extracted core
+     - missed
+   * - OTA DC gain
+     - at least 38 dB
+     - 50.1 dB
+     - ff_hot
+     - ``ota_ac``
+     - extracted core
+     - met
+   * - Integrator loop phase margin
+     - at least 60 deg
+     - 86.2 deg
+     - ff_hot
+     - ``ota_ac``
+     - extracted core
+     - met
+   * - CMFB loop phase margin, both integrators, both phases
+     - at least 60 deg
+     - 86.6 deg
+     - ff_hot
+     - ``cmfb_loop``
+     - extracted core
+     - met
+   * - Raw OTA offset, worst of 30 samples
+     - at most 10 mV
+     - 7.2 mV
+     - tt, sample 26
+     - ``ota_ac``
+     - extracted core
+     - met
+   * - Input-well junction current over tail current, worst kick
+     - at most 1 %
+     - 0.00090 %
+     - ss_cold, 0 C
+     - ``junction``
+     - extracted core
+     - met
+   * - Peak bootstrapped gate, full-scale input
+     - at most 1.8 V
+     - 1.779 V
+     - ff_hot
+     - ``bootswitch_tran``
+     - schematic
+     - met
+   * - Largest voltage across a bootstrap device
+     - at most 1.8 V
+     - 1.780 V
+     - ff_hot
+     - ``bootswitch_tran``
+     - schematic
+     - met
+   * - Bootstrapped gate drive at 0.75 V input
+     - at least 0.86 V
+     - 0.865 V
+     - ss_cold
+     - ``bootswitch_tran``
+     - schematic
+     - met
+   * - Input sampling error at the end of ph1d
+     - at most 0.1 %
+     - 0.0012 %
+     - ff_hot
+     - ``bootswitch_tran``
+     - schematic
+     - met
+   * - Input switch leakage
+     - at most 16 pA
+     - 2.8 pA
+     - ff_hot
+     - ``bootswitch_tran``
+     - schematic
+     - met
+   * - Clock non-overlap
+     - at least 20 ns
+     - 36 ns
+     - ff_hot
+     - ``clkgen_tran``
+     - schematic
+     - met
+   * - Comparator sign at +/- 1 mV
+     - correct
+     - correct
+     - every corner
+     - ``comparator_tran``
+     - schematic
+     - met
+
+The specification holds the supply current at tt only. The supply current
+and the start-up time at each corner are given in the table below, from
+run C (extracted core). The current is averaged over 1 to 3 ms with the
+modulator running, and start-up is counted in whole clocks of 62.5 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Supply current, VDDA and VDDD
+     - 0.576 uA
+     - 0.543 uA
+     - 0.719 uA
+   * - of which VDDA
+     - 0.570 uA
+     - 0.538 uA
+     - 0.616 uA
+   * - of which VDDD
+     - 0.006 uA
+     - 0.004 uA
+     - 0.103 uA
+   * - Power from the cell
+     - 0.58 uW
+     - 0.49 uW
+     - 0.79 uW
+   * - Current into the reference pins, sum of magnitudes
+     - 9.4 nA
+     - 10.6 nA
+     - 8.6 nA
+   * - Power-up to settled common modes and running bitstream
+     - 1281 us
+     - 1532 us
+     - 1094 us
+
+The 50 nA bias current and the reference currents come from outside the IP
+and are not counted in the supply current.
+
+The PSRR record without mismatch at tt (run P, extracted core) reads
+35.9 dB for the first integrator and 30.4 dB for the channel, with floors of
+75.9 dB and 61.7 dB, against 45 dB. Figure 1 shows its sampled integrator
+states. The supply ripple starts at 6.5 ms. y2 integrates y1, so it ramps
+slowly with the small DC error that y1 carries under the bench's
+alternating bits (design notes, section 4.26), and faster once the ripple
+has moved y1. The records with mismatch are limited by slips
+of the chopper's phase divider in simulation, so their floors lie under the
+65 dB that makes a figure a result.
+
+.. figure:: images/psrr_record.png
+
+   Figure 1. Two-clock means of the differential y1 and y2 in the PSRR
+   record, with the supply, run P (``psrr`` at tt without mismatch,
+   extracted core), drawn by ``scripts/plot_datasheet.py``.
+
+5. Block characteristics
+========================
+
+Every figure of this section is from run B. The OTA and CMFB benches
+simulate the extracted OTA and CMFB with the bias cell from its schematic.
+The comparator, clock generator and bootstrapped switch are schematic.
+
+5.1 OTA
+-------
+
+Each integrator's OTA is measured in ph2 with its real capacitors and its
+CMFB, and the loop is broken at the OTA inputs by voltage and current
+injection. The first integrator's load is Ci1 = 4 pF in feedback, Cs1 = 1 pF
+and Cg at its input and 0.15 pF of wiring on each output. The second
+integrator's load is Ci2 = 0.5 pF, Cs2 = 0.25 pF and the same wiring. The
+figures are listed in the table below. The OTA bandwidth is the DC gain
+times the -3 dB frequency, because the input wells' feedthrough can keep the
+open-loop gain above one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Supply
+     - 1.0 V
+     - 0.9 V
+     - 1.1 V
+   * - DC gain, lower of the two OTAs
+     - 58.8 dB
+     - 58.9 dB
+     - 50.1 dB
+   * - Integrator loop phase margin, integrator 1
+     - 86.6 deg
+     - 87.1 deg
+     - 86.2 deg
+   * - Integrator loop phase margin, integrator 2
+     - 86.3 deg
+     - 86.8 deg
+     - 86.4 deg
+   * - Loop unity-gain frequency, integrator 1
+     - 20.4 kHz
+     - 19.8 kHz
+     - 19.4 kHz
+   * - Loop unity-gain frequency, integrator 2
+     - 23.0 kHz
+     - 23.1 kHz
+     - 21.2 kHz
+   * - OTA bandwidth (gain times -3 dB frequency), lower OTA
+     - 53.0 kHz
+     - 48.5 kHz
+     - 54.2 kHz
+   * - Current, one OTA
+     - 191 nA
+     - 183 nA
+     - 202 nA
+   * - of which tail
+     - 146 nA
+     - 140 nA
+     - 155 nA
+   * - Power, one OTA
+     - 191 nW
+     - 165 nW
+     - 222 nW
+   * - Raw input offset, worst of 30 samples
+     - 7.21 mV
+     - 7.31 mV
+     - 7.69 mV
+   * - Raw input offset, sigma of the larger magnitude
+     - 1.65 mV
+     - 1.69 mV
+     - 1.56 mV
+   * - DC gain, range over 30 samples
+     - 57.8 to 59.5 dB
+     - 57.7 to 59.7 dB
+     - 48.4 to 50.9 dB
+   * - Input common mode (VCMI)
+     - 0.441 V
+     - 0.573 V
+     - 0.282 V
+   * - Output common mode
+     - 0.497 V
+     - 0.495 V
+     - 0.502 V
+
+The offset row of the specification is held at tt only. Run B drew the same
+30 fixed seeds at every corner. The loop gain and phase are plotted in
+figure 2. Below about 10 Hz the loop gain falls, because the bench's DC
+holders close the loop there.
+
+.. figure:: images/ota_loop_gain.png
+
+   Figure 2. Integrator loop gain and phase in ph2 at the three corners,
+   run B (``ota_ac``, extracted OTA and CMFB), drawn by
+   ``scripts/plot_datasheet.py``.
+
+5.2 CMFB
+--------
+
+The CMFB is a switched-capacitor loop with 20 fF sense and 20 fF refresh
+capacitors on each side. Its loop is measured on both integrators in both
+phases, and the figures are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Phase margin, lowest of the four loops (integrator 2 in ph1)
+     - 87.2 deg
+     - 86.9 deg
+     - 86.6 deg
+   * - DC loop gain, range of the four loops
+     - 32.0 to 34.4 dB
+     - 31.8 to 34.3 dB
+     - 30.7 to 33.0 dB
+   * - Unity-gain frequency, range of the four loops
+     - 9.3 to 31.0 kHz
+     - 9.7 to 31.0 kHz
+     - 9.0 to 31.0 kHz
+   * - Output common mode against VCM = 0.50 V
+     - 0.497 V
+     - 0.495 V
+     - 0.502 V
+   * - Control voltage (cmc)
+     - 0.440 V
+     - 0.483 V
+     - 0.382 V
+   * - Power-up, output common mode within 10 mV of its final value
+     - 971 us
+     - 1285 us
+     - 661 us
+
+5.3 Comparator
+--------------
+
+The comparator is a StrongARM latch with lvt input devices, isolation
+inverters and a NOR SR latch, clocked by the latch phase. Its figures are
+listed in the table below, with inputs of +1 mV and -1 mV about 0.5 V,
+each fed through 10 MOhm onto 0.45 pF as the summer's nodes are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Decision at +1 mV and -1 mV
+     - correct
+     - correct
+     - correct
+   * - Delay at 1 mV
+     - 31.7 ns
+     - 155.7 ns
+     - 10.7 ns
+   * - Kickback, largest excursion of one input
+     - 1.63 mV
+     - 1.27 mV
+     - 2.08 mV
+   * - Kickback, differential
+     - 0.36 mV
+     - 0.22 mV
+     - 0.51 mV
+   * - Supply current
+     - 1.7 nA
+     - 1.4 nA
+     - 15.6 nA
+
+5.4 Bootstrapped switch
+-----------------------
+
+The input switch is an NMOS (W/L = 0.84/0.5) whose gate is boosted by
+charge sharing from a 9.8 by 9.8 um MIM capacitor, so the gate sits at the
+input plus about 0.95 VDDA during ph1d. The bench samples a full-scale
+input through 10 kOhm onto 1 pF, with the opposite reference applied in the
+other phase, and its figures are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Peak gate, full-scale input (limit 1.8 V)
+     - 1.706 V
+     - 1.615 V
+     - 1.779 V
+   * - Largest voltage across a device (limit 1.8 V)
+     - 1.706 V
+     - 1.615 V
+     - 1.780 V
+   * - Gate drive at a 0.75 V input (limit 0.86 V)
+     - 0.955 V
+     - 0.865 V
+     - 1.028 V
+   * - Gate drive at a 0.25 V input
+     - 0.964 V
+     - 0.873 V
+     - 1.038 V
+   * - On-resistance at 1 uA, 0.75 V input
+     - 14.4 kOhm
+     - 34.3 kOhm
+     - 9.8 kOhm
+   * - Sampling error at the end of ph1d (limit 0.1 %)
+     - 0.00002 %
+     - 0.00004 %
+     - 0.0012 %
+   * - Off leakage, 0.75 V across (limit 16 pA)
+     - 0.83 pA
+     - 0.76 pA
+     - 2.84 pA
+   * - Supply current, one switch
+     - 0.19 nA
+     - 0.12 nA
+     - 1.05 nA
+
+5.5 Chopper
+-----------
+
+Each chopper is four lvt transmission gates (NMOS 0.42/0.15, PMOS
+0.42/0.35), each set driven from its own local inverter, so both sets are
+off while chop and chopb are both low. The input chopper sits at VCMI and
+the output chopper at VCM. Their figures are listed in the table below, the
+gates' resistance and leakage from run S and the chop timing from run B
+(``clkgen_tran``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Chop rate
+     - 8 kHz
+     - 8 kHz
+     - 8 kHz
+   * - On-resistance, input chopper at VCMI
+     - 292 kOhm
+     - 428 kOhm
+     - 8.1 kOhm
+   * - On-resistance, output chopper at VCM
+     - 192 kOhm
+     - 1.52 MOhm
+     - 36.9 kOhm
+   * - Off leakage at VCMI, 0.25 V across
+     - 0.62 pA
+     - 0.87 pA
+     - 7.9 pA
+   * - Off leakage at VCM, 0.25 V across
+     - 0.66 pA
+     - 0.61 pA
+     - 7.9 pA
+   * - Break-before-make gap (chop and chopb both low)
+     - 142 ns
+     - 1192 ns
+     - 37 ns
+   * - Chop edge after ph2d falls
+     - 136 ns
+     - 1225 ns
+     - 29 ns
+   * - Time left before ph1d falls
+     - 30.9 us
+     - 28.8 us
+     - 31.2 us
+
+5.6 Clock generator
+-------------------
+
+The clock generator makes ph1 and ph2 with their complements, the delayed
+phases ph1d and ph2d, the comparator's latch phase and the chop pair from
+CLK. Its figures are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Non-overlap, smallest gap between the ph1 and ph2 families (limit
+       20 ns)
+     - 141 ns
+     - 1199 ns
+     - 36 ns
+   * - Delay of ph1d after ph1, falling edges
+     - 55.7 ns
+     - 459 ns
+     - 13.6 ns
+   * - Delay of ph2d after ph2, falling edges
+     - 55.7 ns
+     - 456 ns
+     - 12.8 ns
+   * - Latch phase after ph1d falls
+     - 23 ns
+     - 202 ns
+     - 5.5 ns
+   * - Latch phase ends before ph1 rises
+     - 205 ns
+     - 1694 ns
+     - 53 ns
+   * - Skew between ph1 and its complement
+     - 0.9 ns
+     - 8.9 ns
+     - 0.2 ns
+   * - Supply current
+     - 18.8 nA
+     - 16.6 nA
+     - 101 nA
+
+The clock generator draws 101 nA at ff_hot, mostly leakage at 70 C, against
+the 20 nA budgeted at tt. The supply row is still met (section 4).
+
+6. Switches
+===========
+
+6.1 Switch table
+----------------
+
+Every switch type of the modulator is listed in the table below, with its
+on-resistance at ss_cold and its off leakage at ff_hot. A switch alone is
+not a subcircuit, so ``benches/switch_table.sp`` copies each device from its
+cell with the same flavour, size and junction areas, takes VCMI and nb from
+the bias cell at each corner, and reads the on-resistance with 1 mV across
+the switch and the leakage with 0.25 V across it (0.5 V for the DAC
+switches, which hold the other reference), the worse of the two signs. The
+leakage includes the held side's drain junction. All figures are from run S
+except those of the bootstrapped switch, which are from run B
+(``bootswitch_tran``). Sizes are W/L in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Cells and function
+     - Devices
+     - Level
+     - Capacitor
+     - On-resistance at ss_cold
+     - Leakage at ff_hot
+   * - Bootstrapped input
+     - bootswitch: INP and INN onto Cs1 in ph1d
+     - nfet_01v8 0.84/0.5, gate boosted
+     - 0.25 to 0.75 V
+     - Cs1, 1 pF
+     - 34.3 kOhm (0.75 V)
+     - 2.84 pA
+   * - Top plate, integrator 1
+     - switches1: Cs1 top plates to VCMI in ph1 and to the virtual grounds in
+       ph2
+     - pfet_01v8_lvt 1/0.35
+     - VCMI (0.57 V)
+     - Cs1, 1 pF
+     - 163 kOhm
+     - 1.09 pA
+   * - Top plate, integrator 2
+     - int2: Cs2 top plates to VCMI and to the virtual grounds
+     - pfet_01v8_lvt 0.42/0.35
+     - VCMI (0.57 V)
+     - Cs2, 0.25 pF
+     - 428 kOhm
+     - 1.08 pA
+   * - DAC, VREFP
+     - switches1: Cs1 bottom plates to VREFP in ph2d
+     - pfet_01v8_lvt 2/0.35
+     - 0.75 V
+     - Cs1, 1 pF
+     - 15.6 kOhm
+     - 29.9 pA
+   * - DAC, VREFN
+     - switches1: Cs1 bottom plates to VREFN in ph2d
+     - nfet_01v8_lvt 1/0.15
+     - 0.25 V
+     - Cs1, 1 pF
+     - 228 kOhm
+     - 0.94 pA
+   * - Transmission gate at VCM
+     - switches1 (Cg bottom plates to y2 and VCM), int2 (Cs2 bottom plates
+       to y1 and VCM), adder (y1, y2 and VCM branches, sum-node reset),
+       chopper (output side), cmfb (sense and refresh plates to the outputs
+       and VCM)
+     - nfet_01v8_lvt 0.42/0.15 and pfet_01v8_lvt 0.42/0.35
+     - VCM (0.50 V)
+     - up to Cs2, 0.25 pF
+     - 1.52 MOhm
+     - 7.94 pA
+   * - Transmission gate at VCMI
+     - chopper (input side)
+     - as above
+     - VCMI (0.57 V)
+     - in series with the OTA inputs
+     - 428 kOhm
+     - 7.86 pA
+   * - Transmission gate at nb
+     - cmfb (refresh plates to nb and to cmc)
+     - as above
+     - nb (0.49 V)
+     - 20 fF
+     - 1.96 MOhm
+     - 1.34 pA
+   * - Transmission gate over the input range
+     - adder (u branch onto its 25 fF unit)
+     - as above
+     - 0.25 to 0.75 V
+     - 25 fF
+     - 1.52 MOhm (0.50 V); 1.01 MOhm at 0.25 V, 84 kOhm at 0.75 V
+     - 7.94 pA
+
+The levels in the table are those of ss_cold. VCMI reads 0.44 V at tt and
+0.28 V at ff_hot, and nb 0.44 V and 0.38 V, where the same switches read
+the figures of run S at those corners.
+
+6.2 Settling
+------------
+
+The slowest switch is the transmission gate at VCM, whose 1.52 MOhm at
+ss_cold on Cs2 gives a time constant of 0.38 us. A 0.1 % settling takes
+seven time constants, 2.7 us, against a phase of about 30 us. The top-plate
+and DAC switches of the first integrator give 0.16 us and 0.23 us on Cs1.
+The integrators' own settling is set by their OTAs (section 5.1), not by
+the switches.
+
+6.3 Leakage
+-----------
+
+A charge held for half a period (31.25 us) moves by 0.1 % of full scale
+(0.5 mV) under a leakage of 16 pA per pF. In normal operation every switched
+capacitor is driven in both phases, so the nodes that hold a charge for
+half a period are the virtual grounds in ph1 and the summer's sum nodes
+from the fall of ph2 until the comparator fires. The first integrator's
+virtual grounds see the off top-plate switch (1.09 pA) and the input
+chopper, whose leakage returns into the loop through Ci1 (4 pF). The second
+integrator's see 1.08 pA against Ci2 (0.5 pF), 0.014 % of full scale. The
+sum nodes see 7.94 pA from the reset gates against about 0.43 pF, 0.12 % of
+full scale at the comparator input, where an error is noise-shaped like the
+comparator's offset. The DAC switch to VREFP leaks 29.9 pA at ff_hot with
+0.5 V across it, but only into a bottom plate that the input switch drives
+at the same time.
+
+6.4 Bootstrapped switch at the pin limits
+-----------------------------------------
+
+``benches/overstress.sp`` is the bootstrapped switch bench with the input
+pins moved to their absolute limits. The figures of run O are listed in the
+table below, with the limit of 1.8 V on the gate and across every device
+(``boot_gate`` and ``boot_stress``). ff_high_cold_high is the crossing at
+ff, 1.1 V, 0 C with high passives (design notes, section 6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input pins
+     - Corner
+     - Peak gate
+     - Largest voltage across a device
+     - Verdict
+   * - VCM +/- 0.25 V (full scale)
+     - ff_hot
+     - 1.779 V
+     - 1.780 V
+     - met
+   * - VCM +/- 0.25 V (full scale)
+     - ff_high_cold_high
+     - 1.804 V
+     - 1.805 V
+     - missed
+   * - VDDA and 0 V (absolute limits)
+     - ff_hot
+     - 2.117 V
+     - 2.122 V
+     - missed
+   * - VDDA and 0 V (absolute limits)
+     - ff_high_cold_high
+     - 2.147 V
+     - 2.149 V
+     - missed
+
+The boost adds about 0.95 VDDA to the input, so an input at VDDA puts the
+gate near 1.95 VDDA, and no boost ratio keeps that under 1.8 V at 1.1 V.
+The input pins' absolute maximum of VDDA is therefore not safe for the
+bootstrapped switch as drawn. The input at 0 V stays within the limit at
+both corners (1.309 V and 1.364 V).
+
+7. Mismatch and crossings
+=========================
+
+7.1 Mismatch
+------------
+
+Thirty fixed-seed samples of ``ota_ac`` and ``psrr`` at tt were run on the
+schematic (``make mismatch``, design notes, section 5). Their figures are
+listed in the table below, beside those of the extracted core where they
+were rerun.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic, 30 samples at tt
+     - Extracted core
+   * - Raw offset, larger of the two OTAs
+     - 5.81 mV worst, sigma 1.46 mV
+     - 7.21 mV worst at tt (run CI and run B), 7.31 mV at ss_cold and
+       7.69 mV at ff_hot (run B), 30 samples each
+   * - DC gain, lower of the two OTAs
+     - 57.7 to 59.3 dB
+     - 57.8 to 59.4 dB at tt (run CI)
+   * - Loop phase margin
+     - 86.7 to 87.0 deg
+     - 86.3 to 86.5 deg at tt (run B)
+   * - First-integrator PSRR
+     - 26.1 to 67.2 dB; 15 samples under 45 dB
+     - 22.7 dB worst of 9 samples over the corners (run CI)
+   * - Channel PSRR
+     - 20.3 to 57.2 dB; 24 samples under 45 dB
+     - 15.8 dB worst of 9 samples (run CI)
+   * - Floor of the PSRR record
+     - 23.8 to 91.2 dB; 23 floors under 65 dB
+     - 23.2 dB worst of 9 samples (run CI)
+
+The 30 PSRR samples were not rerun on the extracted core. The floors show
+that most PSRR records are not results, because the chopper's phase divider
+slips in simulation (design notes, section 4.26).
+
+7.2 Crossings
+-------------
+
+The short benches were run once, without mismatch, at four crossings of
+process, supply, temperature and passives outside the three corners
+(``make crossings``, design notes, section 6), on the schematic. The
+figures that miss a limit are listed in the table below. Every other figure
+of those runs met its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - Crossing
+     - Figure
+   * - Peak bootstrapped gate (at most 1.8 V)
+     - ff, 1.1 V, 0 C, high passives
+     - 1.804 V
+   * - Largest voltage across a bootstrap device (at most 1.8 V)
+     - ff, 1.1 V, 0 C, high passives
+     - 1.805 V
+   * - Bootstrapped gate drive at 0.75 V (at least 0.86 V)
+     - ff, 0.9 V, 70 C, low passives
+     - 0.851 V
+   * - Bootstrapped gate drive at 0.75 V (at least 0.86 V)
+     - ss, 0.9 V, 0 C, low passives
+     - 0.855 V
+
+The boost is a charge share, and meeting both bootstrap limits over the
+crossings needs its ratio between 0.9545 and 0.9556, while the gate's
+parasitic load moves it from 0.946 to 0.957, so a clamped or regulated
+boost is needed. Only the bootstrap figures have been rerun since, by run O,
+which reads the same 1.804 V and 1.805 V. The other crossings were not rerun
+with the first integrator's core extracted.
+
+8. Layout
+=========
+
+The first integrator's OTA, CMFB and capacitor array are drawn by the Magic
+scripts in layout/ from the kit's device generators. Each is signed off
+alone by its own configuration (DRC in Magic and KLayout, LVS, and one row
+on its extracted netlist at the three corners), and the table below gives
+the clean-clone CI run of commit d4cc689. The same OTA and CMFB serve the
+second integrator. The other blocks are not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Row on the extracted cell
+     - Worst figure
+   * - ota
+     - 11894 um2 (137.0 by 86.8 um)
+     - DC gain, at least 38 dB
+     - 50.1 dB at ff_hot
+   * - cmfb
+     - 398 um2
+     - CMFB loop phase margin, at least 60 deg
+     - 86.5 deg at ff_hot
+   * - caparray1
+     - 22779 um2
+     - a1 = Cs1/Ci1 against 1/4, within 0.5 %
+     - -0.0013 % at ss_cold
+
+The OTA's input pair stands in a column of six n-wells (dummy, A, B, B, A,
+dummy), whose end dummies sit on VSSA. The NMOS and PMOS regions have their
+own guard rings. The capacitor array holds Cs1 and Ci1 of both sides in a
+point-symmetric pattern inside a ring of dummy units, with Cg below it.
+
+.. figure:: images/ota_layout.png
+
+   Figure 3. OTA.
+
+.. figure:: images/cmfb_layout.png
+
+   Figure 4. CMFB.
+
+.. figure:: images/caparray1_layout.png
+
+   Figure 5. First integrator's capacitor array.
+
+9. Comparison with the published design
+=======================================
+
+Ponsig adapts "A 0.8 V 816 nW Delta-Sigma Modulator for Cardiac
+Pacemakers" (H. Lee, D. Heo, J. Roh, 2008, title in translation). Each
+change is listed in the table below with its reason. The published figures
+are measured on silicon, and Ponsig's are simulated. The figure of merit is
+that of the published design's Table 3 and equation 13,
+FOM = DR + 10 log(BW / P).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Published design
+     - Ponsig
+     - Reason
+   * - Process
+     - 0.18 um CMOS, 1 poly, 4 metal (section III)
+     - SKY130
+     - The project's process.
+   * - Supply
+     - 0.8 V (the English abstract gives 0.9 V for the dynamic range)
+     - 1.0 V, 0.9 to 1.1 V, 0 to 70 C
+     - One cell over its whole range, as the specification sets it.
+   * - Order and loop
+     - third order, distributed feed-forward, three integrators and one
+       resonator (section II.1)
+     - second order, CIFF, two delaying integrators, resonator Cg and a
+       passive summer
+     - With OSR 32 a second-order loop meets the 50 dB SNDR row (63.0 dB at
+       tt, section 4) with one OTA fewer.
+   * - Coefficients
+     - a1, a2, a3 and g1 of its Fig. 1, whose values are not in the text
+     - a1 = 1/4, a2 = 1/2, g = 0.0064, c1 = 8, c2 = 8
+     - The NTF zeros sit at fB/sqrt(3) = 144 Hz. The STF is 1, so the
+       integrators carry only shaped quantization noise.
+   * - Clock and OSR
+     - 10 kHz, OSR 20, 250 Hz band
+     - 16 kHz, OSR 32, 250 Hz band
+     - The second-order loop needs the larger OSR, and the sinc3 decimates
+       by a power of two.
+   * - Chopping
+     - none
+     - both OTAs, with input and output choppers at fs/2 (8 kHz)
+     - The first OTA's offset is integrated like an input. Unchopped, the DC
+       mean error read 3.9 to 7.0 % FS, and chopped it reads 0.78 % FS
+       (design review, S2). Chopping at fs/8 was not simulated.
+   * - Input devices
+     - gate biased for strong inversion, signal on the bulk (section II.2.a)
+     - gate tied to VSSA, each device in its own n-well, weak inversion
+     - Every device stays in weak inversion inside 0.9 V at the slow and
+       cold corner, on the 50 nA bias.
+   * - Input common mode
+     - VCM 400 mV, VCMC 485 mV (Table 2)
+     - VCMI 0.44 V at tt, 0.57 V at ss_cold and 0.28 V at ff_hot (run B),
+       below the 0.65 V named in the specification
+     - The input devices are sized for body transconductance
+       (pfet_01v8_lvt, W/L = 0.4). VCMI is a replica of the pair's source,
+       so each well stays close to its source at any level.
+   * - Bias
+     - not described in the text
+     - 50 nA into IBIAS from outside
+     - The specification supplies the bias current from outside the IP.
+   * - Input switch
+     - bootstrapped switch on ph1d (section II.2.b)
+     - bootstrapped NMOS with a charge-sharing boost of about 0.95 VDDA
+     - SKY130's 1.8 V devices limit the boosted gate to 1.8 V at 1.1 V
+       (section 6.4).
+   * - DAC references
+     - VCC and ground (section II.2.c)
+     - VREFP = 0.75 V and VREFN = 0.25 V from pins
+     - The specification's pins define them.
+   * - OTA
+     - bulk-driven folded cascode, 45 dB, 49 kHz, 90 deg, 680 fF, 400 nW
+       at 0.8 V (Table 1)
+     - bulk-driven PMOS folded cascode, 50.1 to 58.9 dB, 48 to 54 kHz,
+       loop margin at least 86 deg, 165 to 222 nW (section 5.1)
+     - Same topology, with each input device in its own n-well.
+   * - CMFB
+     - switched capacitor, 86 deg (Table 2)
+     - switched capacitor, 20 fF, at least 86.6 deg (section 5.2)
+     - Same topology.
+   * - SNDR, -4 dB tone at 78.125 Hz
+     - 48.19 dB, measured with 64K points
+     - 63.0 dB at tt (run CI, extracted core, 1024 clocks)
+     - Result.
+   * - Power
+     - 816 nW at 0.8 V
+     - 0.58 uW at tt (run CI), 0.49 to 0.79 uW over the corners (run C)
+     - The bias and reference currents come from outside and are not
+       counted.
+   * - Dynamic range
+     - 49 dB
+     - not measured
+     - No level sweep has been run.
+   * - FOM
+     - 133.9 dB (Table 3)
+     - not measured
+     - Needs the dynamic range.
+   * - Core area
+     - 1000 by 500 um
+     - not measured
+     - Only the first integrator's core is drawn.

@@ -898,9 +898,11 @@ A charge held for half a period (31.25 us) moves by 0.1 % of full scale
 capacitor is driven in both phases, so the nodes that hold a charge for
 half a period are the virtual grounds in ph1 and the summer's sum nodes
 from the fall of ph2 until the comparator fires. The first integrator's
-virtual grounds see the off top-plate switch (1.09 pA) and the input
-chopper, whose leakage returns into the loop through Ci1 (4 pF). The second
-integrator's see 1.08 pA against Ci2 (0.5 pF), 0.014 % of full scale. The
+virtual grounds see the off top-plate switch, 1.09 pA against Ci1 (4 pF),
+0.002 % of full scale. The second integrator's see 1.08 pA against Ci2
+(0.5 pF), 0.014 % of full scale. The chopper's off set joins two nodes at
+nearly the same level, so its leakage with 0.25 V across (section 5.5) is a
+bound. The
 sum nodes see 7.94 pA from the reset gates against about 0.43 pF, 0.12 % of
 full scale at the comparator input, where an error is noise-shaped like the
 comparator's offset. The DAC switch to VREFP leaks 29.9 pA at ff_hot with
@@ -946,9 +948,10 @@ ff, 1.1 V, 0 C with high passives (design notes, section 6).
      - missed
 
 The boost adds about 0.95 VDDA to the input, so an input at VDDA puts the
-gate near 1.95 VDDA, and no boost ratio keeps that under 1.8 V at 1.1 V.
-The input pins' absolute maximum of VDDA is therefore not safe for the
-bootstrapped switch as drawn. The input at 0 V stays within the limit at
+gate near 1.95 VDDA. A ratio low enough to keep that under 1.8 V at 1.1 V
+(0.64) would leave far less than the 0.86 V of drive needed at 0.9 V, so
+the input pins' absolute maximum of VDDA is not safe for the bootstrapped
+switch as designed. The input at 0 V stays within the limit at
 both corners (1.309 V and 1.364 V).
 
 7. Mismatch and crossings

@@ -109,7 +109,7 @@ crossings: extract
 
 # Model SNDR against level at the worst corner of the sign-off run, with
 # that corner's block parameters and worst mismatch offsets
-WORST ?= ss_cold
+WORST ?= ff_hot
 
 sweep: extract
 	signoff sim $(MAIN) model --corner $(WORST) --out build/sweep

@@ -1,4 +1,4 @@
-model_ota: OTA slew, swing, noise and input capacitance for the model
+model_ota: OTA swing, noise and input capacitance for the model
 .include $ROOT/benches/ota_fixture.sp
 
 .control
@@ -70,19 +70,5 @@ meas dc hi2 find vod2 when gain2=$&tenth2 fall=last
 let swing2 = min(abs(lo2), abs(hi2))
 echo "swing2_v = $&swing2"
 
-* ----------------------------------------------------------------------------
-* Slew rate
-* ----------------------------------------------------------------------------
-* A 0.6 V step on each Cs1 bottom plate in opposite directions, 2.4 times
-* the largest DAC step, with the holders' inductors open over the 20 us
-* run. Where this step still settles linearly, its largest rate is a lower
-* bound of the slew rate.
-alter @vs1p[pulse] = [ 0  0.6 1u 20n 20n 1 2 ]
-alter @vs1n[pulse] = [ 0 -0.6 1u 20n 20n 1 2 ]
-tran 10n 20u 0 10n
-let vout1 = v(o1p) - v(o1n)
-let rate1 = abs(deriv(vout1))
-meas tran slew1 max rate1 from=1.5u to=20u
-echo "slew1_vps = $&slew1"
 .endc
 .end

@@ -1,8 +1,8 @@
 * ============================================================================
 * ota_fixture.sp    Both integrators' OTAs held in ph2, with holders
 * ============================================================================
-* The step sources on Cs1 and the forcing sources on the holders sit at 0 V
-* here. The model's testbench moves them for slew and output swing.
+* The forcing sources on the holders sit at 0 V here. The model's testbench
+* sweeps them for the output swing.
 
 * ============================================================================
 * Supplies and references
@@ -50,10 +50,8 @@ xcs1p   y1p   s1p   sky130_fd_pr__cap_mim_m3_1  w=22.21  l=22.21
 xcs1n   y1n   s1n   sky130_fd_pr__cap_mim_m3_1  w=22.21  l=22.21
 xcg1p   y1p   g1p   sky130_fd_pr__cap_mim_m3_1  w=3.43   l=3.43
 xcg1n   y1n   g1n   sky130_fd_pr__cap_mim_m3_1  w=3.43   l=3.43
-vs1p    s1q   vrefsrc  dc 0 pulse(0 0 0 20n 20n 1 2)
-vs1n    s1m   vrefsrc  dc 0 pulse(0 0 0 20n 20n 1 2)
-rs1p    s1p   s1q      1k
-rs1n    s1n   s1m      1k
+rs1p    s1p   vrefsrc  1k
+rs1n    s1n   vrefsrc  1k
 rg1p    g1p   vrefsrc  1k
 rg1n    g1n   vrefsrc  1k
 

@@ -12,8 +12,8 @@
 * ----------------------------------------------------------------------------
 * Top-plate switches
 * ----------------------------------------------------------------------------
-* PMOS only, because the top plates sit at VCMI (0.65 to 0.72 V), where an
-* NMOS gate has under 0.35 V of drive at 0.9 V.
+* PMOS only, because the top plates sit at VCMI (0.28 to 0.57 V over the
+* corners, 0.57 V at ss_cold), where an NMOS gate has 0.33 V of drive at 0.9 V.
 xtsa  cs_top_a ph1b  vcmi   vdda sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 as=0.29  ad=0.29  ps=2.58  pd=2.58
 xtsb  cs_top_b ph1b  vcmi   vdda sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 as=0.29  ad=0.29  ps=2.58  pd=2.58
 xtia  cs_top_a ph2b  vg_a   vdda sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 as=0.29  ad=0.29  ps=2.58  pd=2.58

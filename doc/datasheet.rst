@@ -9,7 +9,10 @@ Ponsig is the sensing-channel ADC of an implantable cardiac pacemaker on
 SKY130. It is a single-bit, second-order, feed-forward switched-capacitor
 delta-sigma modulator that runs from one 1.0 V cell (0.9 to 1.1 V) over 0 to
 70 C, clocked at 16 kHz with an oversampling ratio of 32 for a 250 Hz band.
-Its output is a bitstream on DOUT, which a sinc3 filter decimates by 32.
+Its output is a bitstream on DOUT, which a sinc3 filter (section 11),
+placed in the chip's 1.8 V digital domain behind the chip's level shifter,
+decimates by 32 to 16-bit words at 500 Hz. A real-number SystemVerilog
+model of the modulator (section 10) serves the chip's system simulation.
 
 The loop is a CIFF structure with two delaying integrators. The first
 integrator samples the input through bootstrapped NMOS switches onto Cs1
@@ -49,6 +52,7 @@ The block diagram is shown below. "ch" marks a chopper.
 
     CLK   --> clock generator --> ph1, ph1d, ph2, ph2d, latch, chop, chopb
     IBIAS --> bias            --> pb, pc, nb, nc, VCMI
+    DOUT  --> level shifter (the chip's, 1.8 V) --> sinc3, decimate by 32 --> data, valid
 
 2. Pins
 =======
@@ -182,7 +186,8 @@ from their schematics. Each table names its source.
 
 The runs quoted in this datasheet are listed in the table below. Runs B, S,
 C, P and O were made on the cells and benches of commit bbad0fd after
-``make extract``.
+``make extract``; this revision keeps the cells and the benches that they
+ran.
 
 .. list-table::
    :header-rows: 1
@@ -218,13 +223,31 @@ C, P and O were made on the cells and benches of commit bbad0fd after
        ff_hot,ff_high_cold_high --at over=0,1 -j 2 --out build/overstress``
        (``make overstress``)
      - bootstrapped switch at the pin limits (section 6.4)
+   * - M-tt, M-ss, M-ff
+     - ``signoff sim signoff/ponsig.toml model --corner tt`` (and
+       ``ss_cold``, ``ff_hot``), one corner a run, on the cells and benches
+       of this revision after ``make extract``
+     - model parameters, model figures and the transistor DC means compared
+       with them (sections 7 and 10)
+   * - W
+     - ``make sweep`` (the ``model`` bench at ff_hot, then
+       ``scripts/model_sweep.py``), on this revision
+     - model SNDR against input level and the model's spectrum at ff_hot
+       (section 10)
+   * - T
+     - ``signoff sim signoff/ponsig.toml sinc3_sim``, on this revision
+     - sinc3 bench figures (section 11)
+   * - F
+     - ``signoff sim signoff/ponsig.toml sinc3_flow``, on this revision
+     - sinc3 flow figures (section 11)
 
 4. Electrical characteristics
 =============================
 
 The table below gives each row of the specification and each budget row of
-the design with the worst figure over the corners, from run CI. Rows that
-are missed are marked so, with their figure.
+the design with the worst figure over the corners, from run CI, and the
+model and sinc3 rows from runs M, T and F. Rows that are missed are marked
+so, with their figure.
 
 .. list-table::
    :header-rows: 1
@@ -404,6 +427,49 @@ are missed are marked so, with their figure.
      - every corner
      - ``comparator_tran``
      - schematic
+     - met
+   * - Peak SNDR in 250 Hz, -4 dBFS tone, 65536 clocks
+     - at least 50 dB
+     - 52.0 dB
+     - ff_hot
+     - ``model`` (runs M)
+     - model
+     - met
+   * - Same, stretch at tt
+     - at least 58 dB
+     - 54.6 dB
+     - tt
+     - ``model`` (run M-tt)
+     - model
+     - missed
+   * - Model against transistors, DC means corrected for the end state
+     - at most 2 % FS
+     - 0.285 % FS
+     - ff_hot
+     - ``model`` (runs M)
+     - model and extracted core
+     - met
+   * - Sinc3 words against a direct convolution, and unknown outputs
+       after reset
+     - none
+     - 0 of 2752
+     - no corner
+     - ``sinc3_sim`` (run T)
+     - RTL
+     - met
+   * - Sinc3 worst slack, slow and fast Liberty corners
+     - at least 0 ns
+     - 0.70 ns and 0.16 ns
+     - ss 100 C 1.60 V, ff -40 C 1.95 V
+     - ``sinc3_flow`` (run F)
+     - routed sky130hd netlist
+     - met
+   * - Sinc3 routing violations
+     - none
+     - 0
+     - no corner
+     - ``sinc3_flow`` (run F)
+     - routed sky130hd netlist
      - met
 
 The specification holds the supply current at tt only. The supply current
@@ -954,10 +1020,109 @@ the input pins' absolute maximum of VDDA is not safe for the bootstrapped
 switch as designed. The input at 0 V stays within the limit at
 both corners (1.309 V and 1.364 V).
 
-7. Mismatch and crossings
+7. Noise budget
+===============
+
+The in-band noise of each source is given in the table below, referred to
+the differential input, per clock and in the 250 Hz band, from
+``scripts/noise_budget.py`` on the parameter files of runs M-tt, M-ss and
+M-ff. The OTA figures are .noise estimates: ngspice .noise runs of each OTA
+in its integrator in ph2 (benches/model_ota.sp, extracted OTA), whose
+input-referred density is read at 7.9 kHz, next to the 8 kHz chop rate.
+kT/C is computed from the capacitors that benches/model_caps.sp measures.
+Sources at the first integrator's input keep 1/32 of their power in the
+band; those at the second integrator's input are divided by the first
+integrator's gain as well. The quantization noise is that of the ideal
+difference equations for the -4 dBFS tone over 65536 clocks. These are
+estimates of a clocked circuit, not transient noise runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Per clock at tt
+     - In band at tt
+     - In band at ss_cold
+     - In band at ff_hot
+   * - kT/C of Cs1
+     - 89.2 uV
+     - 15.8 uV
+     - 14.2 uV
+     - 18.0 uV
+   * - kT/C of Cg
+     - 14.4 uV
+     - 2.5 uV
+     - 2.3 uV
+     - 2.8 uV
+   * - First OTA, thermal (.noise estimate)
+     - 204.7 uV
+     - 36.2 uV
+     - 32.6 uV
+     - 40.0 uV
+   * - kT/C of Cs2
+     - 178.3 uV
+     - 7.2 uV
+     - 6.4 uV
+     - 8.2 uV
+   * - Second OTA, thermal (.noise estimate)
+     - 472.9 uV
+     - 19.0 uV
+     - 16.4 uV
+     - 22.0 uV
+   * - Both OTAs, flicker (.noise estimate)
+     - moved to 8 kHz by the choppers
+     - outside the band
+     - outside the band
+     - outside the band
+   * - Circuit noise, root sum of squares
+     - not given per clock
+     - 44.5 uV
+     - 39.7 uV
+     - 49.8 uV
+   * - Quantization noise, ideal loop
+     - not given per clock
+     - 281.0 uV
+     - 281.0 uV
+     - 281.0 uV
+
+The densities behind the OTA rows are given in the table below, from the
+same runs. The 1/f coefficient K gives a density of sqrt(K / f).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (.noise estimate)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - First OTA, white density at 7.9 kHz
+     - 1.14 uV/rtHz
+     - 1.04 uV/rtHz
+     - 1.30 uV/rtHz
+   * - Second OTA, white density at 7.9 kHz
+     - 2.49 uV/rtHz
+     - 2.15 uV/rtHz
+     - 3.00 uV/rtHz
+   * - First OTA, 1/f coefficient K, from 10 Hz
+     - 2.48e-10 V2
+     - 2.20e-10 V2
+     - 3.02e-10 V2
+   * - Second OTA, 1/f coefficient K, from 10 Hz
+     - 1.17e-09 V2
+     - 9.29e-10 V2
+     - 1.61e-09 V2
+
+The first OTA's flicker corner lies near 190 Hz at tt, inside the band.
+Without the choppers its flicker noise from 1 to 250 Hz would add about
+37 uV, as much as its white noise. The .noise run is of the whole OTA, so
+the folding sinks' flicker noise is included. The circuit noise lies at least
+15 dB under the quantization noise at every corner, so the loop's own noise sets
+the SNDR of section 10.
+
+8. Mismatch and crossings
 =========================
 
-7.1 Mismatch
+8.1 Mismatch
 ------------
 
 Thirty fixed-seed samples of ``ota_ac`` and ``psrr`` at tt were run on the
@@ -995,7 +1160,7 @@ The 30 PSRR samples were not rerun on the extracted core. The floors show
 that most PSRR records are not results, because the chopper's phase divider
 slips in simulation (design notes, section 4.26).
 
-7.2 Crossings
+8.2 Crossings
 -------------
 
 The short benches were run once, without mismatch, at four crossings of
@@ -1030,7 +1195,7 @@ boost is needed. Only the bootstrap figures have been rerun since, by run O,
 which reads the same 1.804 V and 1.805 V. The other crossings were not rerun
 with the first integrator's core extracted.
 
-8. Layout
+9. Layout
 =========
 
 The first integrator's OTA, CMFB and capacitor array are drawn by the Magic
@@ -1077,8 +1242,247 @@ point-symmetric pattern inside a ring of dummy units, with Cg below it.
 
    Figure 5. First integrator's capacitor array.
 
-9. Comparison with the published design
-=======================================
+10. Real-number model
+=====================
+
+model/ponsig_model.sv is a real-number SystemVerilog model of the
+modulator for the chip's system simulation. It clocks the difference
+equations of the loop once a clock, in full-scale units, with both
+integrators chopped at fs/2 and each OTA's raw offset stepping its output
+at every swap, each integrator's finite DC gain, virtual-ground
+capacitance, settling and slew within ph2 and output swing, a comparator
+with offset and hysteresis, and noise drawn from a fixed seed: kT/C of
+every sampling capacitor and the OTAs' thermal and flicker noise from
+.noise runs (section 7). With its parameter file empty it is the ideal
+loop, and a test shows it bit for bit equal to the ideal difference
+equations over a record. model/ponsig_run.sv runs it over an input file
+and writes the bits and both states.
+
+The ``model`` bench simulates the blocks at its corner, writes the
+parameter file, runs the model over the -4 dBFS 78.125 Hz tone for 65536
+clocks with the offsets of the worst of 30 mismatch samples, and compares
+its DC means at plus and minus half scale over 256 clocks with those of
+the transistor modulator, simulated in the same bench. The means are
+corrected for the first integrator's end state, and the plain means are
+printed beside them. The figures of runs M-tt, M-ss and M-ff are listed in
+the table below; the source is the model, with parameters from the
+extracted OTA, CMFB and capacitor array and the other blocks' schematics,
+and the transistor means are from the same netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Peak SNDR in 250 Hz, -4 dBFS tone, 65536 clocks (``sndr_model``)
+     - at least 50 dB
+     - 54.6 dB
+     - 54.6 dB
+     - 52.0 dB
+   * - Same, stretch at tt (``sndr_model_typ_stretch``)
+     - at least 58 dB
+     - 54.6 dB, missed
+     - tt only
+     - tt only
+   * - Model against transistors, corrected DC means (``model_agreement``)
+     - at most 2 % FS
+     - 0.205 % FS
+     - 0.189 % FS
+     - 0.285 % FS
+   * - Corrected mean at + half scale, transistors and model
+     - none set
+     - 0.4980, 0.5000
+     - 0.4981, 0.5000
+     - 0.4973, 0.5001
+   * - Corrected mean at - half scale, transistors and model
+     - none set
+     - -0.4980, -0.5000
+     - -0.4988, -0.5000
+     - -0.4971, -0.5000
+   * - Plain mean at + half scale, transistors and model
+     - none set
+     - 0.4922, 0.5000
+     - 0.5000, 0.5000
+     - 0.4922, 0.5000
+   * - Plain mean at - half scale, transistors and model
+     - none set
+     - -0.4922, -0.5000
+     - -0.5000, -0.5000
+     - -0.4922, -0.5000
+   * - Raw offsets of the worst sample, OTA1 and OTA2
+     - none set
+     - -3.52 mV, 7.21 mV
+     - -3.61 mV, 7.31 mV
+     - -0.48 mV, 7.69 mV
+
+The parameters behind these figures, and the model runs that separate
+their effects, are given in the design notes (section 8). The model's SNDR
+lies under the ideal loop's 58.0 dB over the same record mostly because of
+the second OTA's offset: at each chop swap its output steps by (1 + cp2)
+2 Vos, where cp2 = 2.1 to 2.7 is the OTA's input capacitance over Ci2, and
+the summer weights y2 by 8. Without offsets the model reads 58.3 dB at tt.
+The stretch row is missed and listed in signoff/pending.
+
+10.1 SNDR against level
+-----------------------
+
+``make sweep`` runs the ``model`` bench at the worst corner of runs M,
+ff_hot, and then ``scripts/model_sweep.py``, which runs the model with that
+corner's parameters and the worst sample's offsets over the 78.125 Hz tone
+for 65536 clocks at each level from -60 to 0 dBFS (run W, on this
+revision). Its figures are given in the table below; the source is the
+model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - -60
+     - -50
+     - -40
+     - -30
+     - -20
+     - -15
+     - -10
+     - -6
+     - -4
+     - -3
+     - -2
+     - -1
+     - 0
+   * - SNDR (dB)
+     - -3.8
+     - 8.7
+     - 20.2
+     - 27.0
+     - 39.7
+     - 45.3
+     - 50.7
+     - 53.2
+     - 52.0
+     - 50.2
+     - 48.3
+     - 44.3
+     - 34.2
+
+The peak SNDR is 53.2 dB at -6 dBFS. The dynamic range, the level under
+full scale at which the line of unit slope through the levels at and below
+-30 dBFS reaches 0 dB, is 58.0 dB. Above -4 dBFS the SNDR falls as the
+loop nears overload.
+
+Figures 6 and 7 show the SNDR against level and the spectrum at -4 dBFS.
+
+.. figure:: images/model_sndr_level.png
+
+   Figure 6. Model SNDR in 250 Hz against input level at ff_hot, run W,
+   drawn by ``scripts/model_sweep.py``.
+
+.. figure:: images/model_spectrum.png
+
+   Figure 7. Model spectrum of the -4 dBFS tone at ff_hot, 65536 clocks,
+   Blackman window, run W, drawn by ``scripts/model_sweep.py``. The line
+   at 8 kHz is the choppers' offset step.
+
+11. Sinc3 decimator
+===================
+
+rtl/sinc3.sv is a sinc3 filter that decimates the bitstream by 32 to
+500 Hz. It is synthesisable SystemVerilog for the chip's 1.8 V digital
+domain, and takes DOUT through the chip's level shifter, which is not part
+of this IP. Its ports are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk
+     - input
+     - 1
+     - the modulator's CLK at 16 kHz, level-shifted; DOUT is sampled on its
+       rising edge
+   * - rst_n
+     - input
+     - 1
+     - synchronous reset, active low
+   * - dout
+     - input
+     - 1
+     - the modulator's bit, level-shifted
+   * - data
+     - output
+     - 16, signed
+     - the filtered word, from -16384 (all bits 0) to +16384 (all bits 1)
+   * - valid
+     - output
+     - 1
+     - high for one clock when a new word is in data, once every 32 clocks
+
+The filter's transfer function is ((1 - z^-32) / (1 - z^-1))^3, with three
+16-bit integrators at the bit rate and three combs at the word rate. The
+integrators wrap modulo 2^16, which the combs undo, because the output range
+of 32^3 = 32768 fits the 16 bits. A word registered at rising edge k holds
+the bits sampled at edges k - 3 to k - 96: three clocks of latency before
+the 94-tap kernel, whose group delay is 46.5 clocks. The first three words
+after a reset span fewer than 94 sampled bits and are not full outputs. The filter's response
+falls by 3 dB at 131 Hz and by 11.8 dB at 250 Hz, the edge of the band and
+the word rate's Nyquist frequency, so a later filter of the chip at the
+word rate corrects the droop and sets the final band.
+
+The figures of the bench and the flow are listed in the table below, from
+runs T (``signoff sim signoff/ponsig.toml sinc3_sim``) and F (``signoff sim
+signoff/ponsig.toml sinc3_flow``) of this revision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+     - Run
+   * - Words that differ from the direct convolution of the same bits, and
+       unknown outputs after reset
+     - none
+     - 0
+     - T
+   * - Words checked
+     - at least 64
+     - 2752
+     - T
+   * - Worst slack, setup or hold, slow corner (ss, 100 C, 1.60 V)
+     - at least 0 ns
+     - 0.70 ns (hold; setup 29243 ns)
+     - F
+   * - Worst slack, setup or hold, fast corner (ff, -40 C, 1.95 V)
+     - at least 0 ns
+     - 0.16 ns (hold; setup 29248 ns)
+     - F
+   * - Routing violations
+     - none
+     - 0
+     - F
+   * - Cells after synthesis, of which flip-flops
+     - none set
+     - 778, 118
+     - F
+   * - Placed area, utilisation
+     - none set
+     - 7994 um2, 53 %
+     - F
+
+The flow is the kit's stock OpenROAD flow on sky130hd with a 5 % derate,
+the 62.5 us clock and DOUT timed from the falling edge, when the
+modulator's latch opens (flow/sinc3.sdc). The testbench drives the filter
+with the ideal model's bits over a tone, two DC levels and a ramp, with two
+resets in mid-record.
+
+12. Comparison with the published design
+========================================
 
 Ponsig adapts "A 0.8 V 816 nW Delta-Sigma Modulator for Cardiac
 Pacemakers" (H. Lee, D. Heo, J. Roh, 2008, title in translation). Each
@@ -1124,7 +1528,9 @@ FOM = DR + 10 log(BW / P).
      - both OTAs, with input and output choppers at fs/2 (8 kHz)
      - The first OTA's offset is integrated like an input. Unchopped, the DC
        mean error read 3.9 to 7.0 % FS, and chopped it reads 0.78 % FS
-       (design review, S2). Chopping at fs/8 was not simulated.
+       (design review, S2). Chopping at fs/8 was run only in the model, where
+       it read 52.9 dB against 54.6 dB at fs/2 at tt (design notes, section
+       8.3).
    * - Input devices
      - gate biased for strong inversion, signal on the bulk (section II.2.a)
      - gate tied to VSSA, each device in its own n-well, weak inversion
@@ -1162,8 +1568,11 @@ FOM = DR + 10 log(BW / P).
      - Same topology.
    * - SNDR, -4 dB tone at 78.125 Hz
      - 48.19 dB, measured with 64K points
-     - 63.0 dB at tt (run CI, extracted core, 1024 clocks)
-     - Result.
+     - 63.0 dB at tt (run CI, extracted core, 1024 clocks); 54.6 dB at tt
+       and 52.0 dB at ff_hot from the model over 65536 clocks with the worst
+       mismatch sample's offsets (runs M)
+     - Result. The transistor record holds 1024 clocks, and the model's
+       65536, the length of the published record.
    * - Power
      - 816 nW at 0.8 V
      - 0.58 uW at tt (run CI), 0.49 to 0.79 uW over the corners (run C)
@@ -1171,12 +1580,14 @@ FOM = DR + 10 log(BW / P).
        counted.
    * - Dynamic range
      - 49 dB
-     - not measured
-     - No level sweep has been run.
+     - 58.0 dB at ff_hot (run W, model)
+     - Result, from the model's level sweep (section 10.1).
    * - FOM
      - 133.9 dB (Table 3)
-     - not measured
-     - Needs the dynamic range.
+     - 144.4 dB, from the model's dynamic range at ff_hot and 0.58 uW at tt
+       (run CI)
+     - The corners of the two figures differ, and Ponsig's power leaves out
+       the bias and reference currents that come from outside.
    * - Core area
      - 1000 by 500 um
      - not measured

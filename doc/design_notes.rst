@@ -290,7 +290,9 @@ At W/L = 0.1 the input devices gave only 2.6 uS of body gm per uA. W/L = 0.4
 integrator's loop bandwidth from 16 to 23 kHz. The same choice puts VCMI at
 0.48 V at tt, 0.61 V at ss_cold and 0.33 V at ff_hot, below the 0.65 V that
 the architecture planned. The switches at VCMI were checked at that level in
-the whole-modulator runs.
+the whole-modulator runs. With the OTA later sized for offset (section 4.22)
+VCMI reads 0.44 V at tt, 0.57 V at ss_cold and 0.28 V at ff_hot (Ponsig datasheet,
+section 12).
 
 4.3 Mirror ratios off across width bins
 ---------------------------------------
@@ -1346,3 +1348,430 @@ value is no catch. The fault stays listed as missed in signoff/pending.
 The layout's own planted fault (tests/faults/caparray1_unit_on_ci.patch)
 types one Cs1 unit of side a as a Ci1 unit in the placement pattern, and
 LVS of signoff/caparray1.toml catches it (Cs1a 363 um2 against 484 um2).
+
+8. Real-number model
+====================
+
+8.1 Parameters
+--------------
+
+model/ponsig_model.sv is the loop of architecture section 1 with both
+integrators chopped at fs/2, each integrator's finite DC gain, parasitic
+virtual-ground capacitance, settling and slew within the ph2 window and
+output swing limit, a comparator with offset and hysteresis, and noise from
+fixed seeds. scripts/model_bench.py (the ``model`` bench) simulates the
+blocks at the corner that it is run at and writes the parameter file that
+the model reads. The table below gives the source of each parameter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Deck
+     - How it is read
+   * - a1, g
+     - benches/model_caps.sp
+     - AC capacitance of caparray1's Cs1, Ci1 and Cg, extracted
+   * - a2, c1, c2
+     - none
+     - unit counts of int2 and the adder in the corner's netlist
+   * - gain1, gain2, tau1, tau2
+     - benches/ota_ac.sp
+     - DC gain, and the ph2 loop's unity-gain frequency, tau = 1/(2 pi f)
+   * - cp1, cp2
+     - benches/model_ota.sp, benches/model_caps.sp
+     - OTA input capacitance (AC, one input driven) and the array's
+       virtual-ground strays, over Ci
+   * - swing1, swing2
+     - benches/model_ota.sp
+     - differential output where the incremental gain falls to a tenth
+   * - slew1, slew2
+     - benches/model_slew.sp
+     - largest differential output current, wells 0.4 V apart, over the
+       ph2 load: the wire estimate and Ci in series with Cs, the OTA input
+       and the strays
+   * - white1, white2, flicker1, flicker2
+     - benches/model_ota.sp
+     - ngspice .noise of each OTA in its integrator: density at 7.9 kHz, and
+       the 1/f coefficient from 10 Hz (.noise estimates)
+   * - vos1, vos2
+     - benches/ota_offset.sp
+     - raw offsets of the sample, of 30 fixed-seed mismatch samples, whose
+       larger offset is largest
+   * - cmp_offset, cmp_hyst
+     - benches/model_comparator.sp
+     - thresholds up and down a 50 uV staircase, one stair a clock
+   * - cs1, cg, cs2, csum
+     - the same
+     - kT/C of every sampling capacitor
+
+8.2 Figures at the corners
+--------------------------
+
+The table below gives the parameters and figures of the ``model`` bench at
+each corner, from runs M-tt, M-ss and M-ff (``signoff sim
+signoff/ponsig.toml model --corner CORNER``, one corner a run, on this
+revision after ``make extract``). The OTA, CMFB and capacitor array are
+extracted; the comparator, int2 and the adder are schematic. The
+transistor means are those of ``benches/mod_dc.sp`` run inside the same
+bench, without mismatch; the model's DC runs use the nominal parameters and
+its tone run the worst sample's offsets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - a1 = Cs1/Ci1
+     - 0.2498
+     - 0.2498
+     - 0.2497
+   * - g = Cg/Ci1
+     - 0.00647
+     - 0.00669
+     - 0.00626
+   * - OTA DC gain, both OTAs
+     - 874 V/V
+     - 880 V/V
+     - 320 V/V
+   * - cp1 (virtual-ground capacitance over Ci1)
+     - 0.319
+     - 0.282
+     - 0.364
+   * - cp2 (over Ci2)
+     - 2.39
+     - 2.12
+     - 2.73
+   * - tau1, ph2 loop
+     - 7.80 us
+     - 8.03 us
+     - 8.21 us
+   * - tau2, ph2 loop
+     - 6.91 us
+     - 6.89 us
+     - 7.51 us
+   * - slew1, differential
+     - 28.3 V/ms
+     - 25.8 V/ms
+     - 30.7 V/ms
+   * - slew2, differential
+     - 87.5 V/ms
+     - 77.9 V/ms
+     - 97.5 V/ms
+   * - Output swing, differential
+     - 0.594 V
+     - 0.484 V
+     - 0.631 V
+   * - OTA1 white density at 7.9 kHz (.noise estimate)
+     - 1.14 uV/rtHz
+     - 1.04 uV/rtHz
+     - 1.30 uV/rtHz
+   * - OTA2 white density at 7.9 kHz (.noise estimate)
+     - 2.49 uV/rtHz
+     - 2.15 uV/rtHz
+     - 3.00 uV/rtHz
+   * - OTA1 1/f coefficient (.noise estimate)
+     - 2.48e-10 V2
+     - 2.20e-10 V2
+     - 3.02e-10 V2
+   * - OTA2 1/f coefficient (.noise estimate)
+     - 1.17e-09 V2
+     - 9.29e-10 V2
+     - 1.61e-09 V2
+   * - Comparator offset
+     - 0.00 mV
+     - 0.00 mV
+     - 0.00 mV
+   * - Comparator hysteresis
+     - 0.65 mV
+     - 0.05 mV
+     - 0.15 mV
+   * - Worst offset sample of 30
+     - 26
+     - 26
+     - 27
+   * - Its raw offsets, OTA1 and OTA2
+     - -3.52 mV, 7.21 mV
+     - -3.61 mV, 7.31 mV
+     - -0.48 mV, 7.69 mV
+   * - SNDR, -4 dBFS tone, 65536 clocks
+     - 54.6 dB
+     - 54.6 dB
+     - 52.0 dB
+   * - Peak y1 and y2, differential
+     - 0.275 V, 0.322 V
+     - 0.254 V, 0.315 V
+     - 0.287 V, 0.366 V
+   * - Plain mean at + half scale, transistors and model
+     - 0.4922, 0.5000
+     - 0.5000, 0.5000
+     - 0.4922, 0.5000
+   * - Corrected mean at + half scale, transistors and model
+     - 0.4980, 0.5000
+     - 0.4981, 0.5000
+     - 0.4973, 0.5001
+   * - Plain mean at - half scale, transistors and model
+     - -0.4922, -0.5000
+     - -0.5000, -0.5000
+     - -0.4922, -0.5000
+   * - Corrected mean at - half scale, transistors and model
+     - -0.4980, -0.5000
+     - -0.4988, -0.5000
+     - -0.4971, -0.5000
+   * - Agreement of the corrected means
+     - 0.205 % FS
+     - 0.189 % FS
+     - 0.285 % FS
+
+sndr_model is met at every corner, with 52.0 dB at ff_hot the worst, and
+model_agreement with 0.285 % FS at ff_hot the worst, against 2 % FS. The
+comparator's thresholds are read to one 50 uV stair, so its offset reads
+zero without mismatch and its hysteresis at ss_cold is one stair. The stretch row
+(``sndr_model_typ_stretch``, 58 dB at tt) is missed at 54.6 dB.
+
+8.3 What limits the model's SNDR
+--------------------------------
+
+Runs of the model alone on the tt parameter file of run M-tt (65536 clocks,
+the same tone), each with one change, read as follows: 54.6 dB as written;
+58.3 dB with both offsets at zero; 58.1 dB with the second OTA's offset
+alone at zero; 52.8 dB with the first OTA's offset alone at zero; 57.3 dB
+with cp2 at zero; 56.8 dB with Ci2 and Cs2 doubled (cp2 halved, tau2 1.6
+times); 57.7 dB with the second offset halved; 54.7 dB without noise; 57.8
+dB with an ideal OTA apart from its offsets (no finite gain, settling or
+cp); 52.9 dB with the chop at fs/8. The ideal difference equations read
+58.0 dB over the same record. Without offsets the model reads 57.6 to
+58.3 dB over noise seeds 1, 4, 5 and 6 and 58.6 dB without noise, and with
+them 53.6 to 54.6 dB over seeds 1 to 3, so the figure of one record moves
+by about 1 dB with the noise draw alone.
+
+The loss is the second OTA's chopped offset. At each swap its output steps
+by (1 + cp2) 2 Vos, because the step of the virtual ground must also charge
+the OTA's own input capacitance, 1.25 pF against 0.5 pF of Ci2, so cp2 reads
+2.1 to 2.7. With 7.2 mV of offset y2 steps by 49 mV at fs/2, and the summer
+weights it by 8. The first OTA's input capacitance is a quarter of Ci1, so
+its step is small. The stretch row lies at the ideal loop's own figure, and
+the ways to approach it are a smaller second-OTA offset, a larger Ci2 and
+Cs2, or a second OTA with a smaller input; none has been tried in the
+circuit yet. The stretch row stays in signoff/pending.
+
+8.4 Noise budget
+----------------
+
+The in-band noise of each source, from ``scripts/noise_budget.py`` on the
+parameter file of run M-tt, is given in the Ponsig datasheet, section 7. The OTA figures are .noise estimates. The circuit noise sums to
+44.5 uV in the band against 281 uV of quantization noise, so the loop's own
+noise sets the SNDR and the model reads 0.1 dB less with noise than without.
+The first OTA's white noise is the largest circuit source (36.2 uV), above
+the kT/C of Cs1 (15.8 uV).
+
+8.5 Failures
+------------
+
+Icarus 13 stopped on a ``parameter string`` of the model's module, on
+unpacked arrays as task ports, and on ``case`` over strings. The model
+takes untyped parameters, keeps the flicker states in a module array, and
+reads its parameter file through an ``if`` chain.
+
+The first slew figure came from a transient step of 0.6 V on the Cs1
+plates in the OTA fixture, whose virtual grounds are held by 1e15 H
+inductors. At ss_cold the transient stopped at 2e-14 s with a time step
+too small on a body node of the bias cell. At tt it read 51.4 kV/s in the
+whole deck and 292 kV/s when run alone, and the waveform showed the output
+returning to its start within 2 us, so the holders did not stay open and
+the figure was not a slew rate. Changes of gmin moved it from 0.3 to
+420 kV/s. The slew now comes from benches/model_slew.sp, an operating
+point of the OTA with its outputs held at VCM: the largest differential
+output current with the wells 0.4 V apart (47 nA at tt), over the ph2
+load worked out from the measured capacitors (1.66 pF for the first
+integrator). It reads 28.3 kV/s at tt for the first integrator, so a DAC
+step of the largest size still settles linearly within ph2 and slewing
+does not move the SNDR.
+
+A first comparator staircase with fast steps at any point of the clock
+read decisions that did not follow the stairs. The stairs now change early
+in the reset phase, one a clock, and each decision is read at the end of
+its clock. ``meas`` on the .noise output failed, so the densities are read
+by index (7.9 kHz is index 39 of ten points a decade from 1 Hz). The swing
+sweep took 108 s at a fine step because of gmin stepping at the rails, and
+runs at 0.1 V steps.
+
+Before the bench existed, a model run on guessed parameters read 55.2 dB.
+
+8.6 Planted fault
+-----------------
+
+tests/faults/int2_ci2_units.patch enters the second integrator's Ci2 with
+one unit a side in place of two, a slip in a unit count. The model reads
+a2 from the unit counts of int2, so a2 becomes 1. On a patched copy of
+this revision, ``signoff sim signoff/ponsig.toml model --corner tt`` read
+36.1 dB for ``sndr_model``, under its 50 dB, while ``model_agreement``
+stayed met at 0.13 % FS, because the transistor loop carries the same
+slip. ``signoff run`` plants it through the configuration's fault list.
+
+9. Sinc3 decimator
+==================
+
+rtl/sinc3.sv decimates the bitstream by 32 with three 16-bit integrators at
+the bit rate and three combs at 500 Hz, wrapping modulo 2^16, which the
+combs undo because the output range of 32^3 fits the width. It samples
+DOUT on the rising CLK edge and registers a signed word, the comb output
+less 16384, with a one-clock valid strobe. A word registered at rising edge
+k holds the bits sampled at edges k - 3 to k - 96.
+
+The self-checking bench (tb/sinc3_tb.sv, ``make sinc3`` and the
+``sinc3_sim`` bench) drives the filter with the ideal model's bits, checks
+every word against a direct convolution of the same bits with the 94-tap
+sinc3 kernel, resets the filter twice in mid-record (once inside a word,
+once for the single edge on which a word would be registered) and fails on
+any unknown or high-impedance output after a reset. Its run of this
+revision (``signoff sim signoff/ponsig.toml sinc3_sim``) reads 0 failures
+of 2752 checks. The planted comb fault (tests/faults/sinc3_comb_delay.patch)
+is caught by that bench in ``signoff run``.
+
+The flow (``make flow`` and the ``sinc3_flow`` bench) runs the kit's stock
+OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff,
+-40 C, 1.95 V) Liberty corners and a 5 % derate, and reads the worst slack
+of setup and hold at each corner from the routed design with its
+extracted parasitics. The run of this revision (``signoff sim
+signoff/ponsig.toml sinc3_flow``, 1 min 41 s of wall time) reads the figures
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - Setup slack
+     - 29243 ns
+     - 29248 ns
+   * - Hold slack
+     - 0.70 ns
+     - 0.16 ns
+   * - Routing violations
+     - 0
+     - 0
+
+Synthesis gives 778 cells, of which 118 are flip-flops, and the placed
+design holds 7994 um2 at 53 % utilisation. The large setup slack comes from
+the 62.5 us clock; DOUT is timed from the falling edge, half a period
+before the edge that samples it. The filter sits in the chip's 1.8 V
+digital domain behind the kit's level shifter, which is outside this IP.
+
+9.1 Failures
+------------
+
+The first bench stopped with a crash when the filter's decimation was
+wrong, because it indexed the DC words by position; it now counts the
+words that a DC level should have given and reports a missing one as a
+failure. The first stimulus was too short for the first integrator to
+wrap after the last reset, so the wrap was not exercised; the high DC level
+was lengthened until it does.
+
+10. Studies outside CI
+======================
+
+10.1 Level sweep
+----------------
+
+``make sweep`` runs the ``model`` bench at the worst corner of runs M,
+ff_hot, and then ``scripts/model_sweep.py``, which runs the model with that
+corner's parameters and the worst sample's offsets over the 78.125 Hz tone
+for 65536 clocks at each level from -60 to 0 dBFS (``make sweep``, on this
+revision). Its figures are given in the table below; the source is the
+model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - -60
+     - -50
+     - -40
+     - -30
+     - -20
+     - -15
+     - -10
+     - -6
+     - -4
+     - -3
+     - -2
+     - -1
+     - 0
+   * - SNDR (dB)
+     - -3.8
+     - 8.7
+     - 20.2
+     - 27.0
+     - 39.7
+     - 45.3
+     - 50.7
+     - 53.2
+     - 52.0
+     - 50.2
+     - 48.3
+     - 44.3
+     - 34.2
+
+The peak SNDR is 53.2 dB at -6 dBFS. The dynamic range, the level under
+full scale at which the line of unit slope through the levels at and below
+-30 dBFS reaches 0 dB, is 58.0 dB. Above -4 dBFS the SNDR falls as the
+loop nears overload.
+
+10.2 Overstress
+---------------
+
+``make overstress`` runs benches/overstress.sp, the bootstrapped switch of
+``bootswitch_tran`` with its input pins at full scale (VCM +/- 0.25 V,
+``over=0``) and at their absolute limits (VDDA and 0 V, ``over=1``), at
+ff_hot and at ff_high_cold_high (ff, 1.1 V, 0 C, high passives), through
+``signoff sim studies/crossings.toml overstress --corner
+ff_hot,ff_high_cold_high --at over=0,1 -j 2 --out build/overstress``, on the
+cells and benches of commit bbad0fd, which this revision keeps for the
+switch. Its figures are given in the table below, against the 1.8 V of
+``boot_gate`` and ``boot_stress``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input pins
+     - Corner
+     - Peak gate
+     - Largest voltage across a device
+     - Verdict
+   * - VCM +/- 0.25 V
+     - ff_hot
+     - 1.779 V
+     - 1.780 V
+     - met
+   * - VCM +/- 0.25 V
+     - ff_high_cold_high
+     - 1.804 V
+     - 1.805 V
+     - missed
+   * - VDDA and 0 V
+     - ff_hot
+     - 2.117 V
+     - 2.122 V
+     - missed
+   * - VDDA and 0 V
+     - ff_high_cold_high
+     - 2.147 V
+     - 2.149 V
+     - missed
+
+The boost adds about 0.95 VDDA to the input, so an input at VDDA takes the
+gate near 1.95 VDDA, and a boost low enough for that (a ratio near 0.64)
+leaves far less than the 0.86 V of drive that ``boot_drive`` needs at
+0.9 V. The switch as designed is therefore safe only within full scale, and
+not at the pins' absolute limit of VDDA, and at full scale it still misses
+by 4 to 5 mV at the cold fast crossing (section 6). A clamped boost is the
+planned fix; until it is drawn the overstress target stays in
+signoff/pending with these figures.
+
+The first overstress deck read the parameter ``over`` inside the B
+sources' expressions, which the run refused; the pins now read it through
+the source ``vover``.

@@ -60,21 +60,30 @@ the test or run that covers it.
      - Medium
      - The model agreement compares means corrected for the end state and
        prints the plain means beside it.
-     - Not built yet: the model and its bench are listed in signoff/pending.
+     - ``model_agreement`` row of the ``model`` bench at every corner, which
+       prints the corrected and plain means of both sides; it reads 0.19 to
+       0.29 % FS corrected, while the plain means differ by up to 0.78 %
+       (design notes, section 8.2). The correction is tested in
+       tests/test_model.py on ideal-loop records at known levels.
    * - R5
      - The bootstrapped gate reached 1.85 V at full scale and 1.1 V.
      - Medium
      - The boost is set by charge sharing, Cb / (Cb + Cgate) <= 0.95, and the
        pins have an absolute range of 0 V to VDDA.
      - ``boot_gate``, ``boot_stress`` and ``boot_drive`` rows on the
-       ``bootswitch_tran`` bench at every corner. The overstress make target
-       is not built yet and is listed.
+       ``bootswitch_tran`` bench at every corner, and ``make overstress`` at
+       1.1 V with full-scale and over-range pins. The target misses: 2.117 V
+       at ff_hot and 2.147 V at ff, 0 C with the pins at VDDA and 0 V, and
+       1.804 V at that crossing at full scale (design notes, section 10.2).
+       It stays in signoff/pending.
    * - R6
      - The locked corners cancel the weak-inversion settling, while 70 C
        with high capacitance is 27 % slower.
      - Medium
      - The crossings make target runs the short benches at the crossings.
-     - Not built yet, listed in signoff/pending.
+     - ``make crossings`` on the schematic (design notes, section 6): three
+       bootstrap rows are missed at the crossings, and the target stays in
+       signoff/pending until it is rerun with the core extracted.
    * - R7
      - The CPU budget had no per-clock figure.
      - Medium
@@ -85,8 +94,12 @@ the test or run that covers it.
      - The noise budget left out the flicker noise of the folding sinks.
      - Medium
      - Large folding sinks, and a flicker row in the noise budget.
-     - Not built yet: the model's OTA noise from .noise is listed in
-       signoff/pending.
+     - The ``model`` bench reads each OTA's noise from a .noise run of the
+       whole OTA in its integrator, so the folding sinks' flicker noise is
+       included, and the model chops it to 8 kHz. The noise budget of the
+       datasheet (section 7) lists every source as a .noise estimate or
+       kT/C: the circuit noise is 40 to 50 uV in the band against 281 uV of
+       quantization noise.
    * - R9
      - VCMI near 0.65 V with pfet_01v8 needs W/L near 800, whose input
        capacitance cuts the feedback factor.

@@ -142,13 +142,16 @@ def block_parameters(header, netlist, folder, temp_c):
     caps = run_deck("benches/model_caps.sp", header, netlist, os.path.join(folder, "model_caps"))
     comparator = run_deck("benches/model_comparator.sp", header, netlist,
                           os.path.join(folder, "model_comparator"))
+    slew = run_deck("benches/model_slew.sp", header, netlist,
+                    os.path.join(folder, "model_slew"))
 
     gain1_db, gain2_db, ugf1, ugf2, vos1_mv, vos2_mv = need(
         ota, ["gain_int1_db", "gain_int2_db", "loop_ugf_int1_hz",
               "loop_ugf_int2_hz", "offset_int1_mv", "offset_int2_mv"], "ota_ac")
-    cin1, cin2, white1, white2, flicker1, flicker2, swing1, swing2, slew = need(
+    cin1, cin2, white1, white2, flicker1, flicker2, swing1, swing2 = need(
         large, ["cin1_f", "cin2_f", "white1_vrthz", "white2_vrthz", "flicker1_v2",
-                "flicker2_v2", "swing1_v", "swing2_v", "slew1_vps"], "model_ota")
+                "flicker2_v2", "swing1_v", "swing2_v"], "model_ota")
+    imax, cw = need(slew, ["imax_a", "cw_f"], "model_slew")
     cs1, ci1, cg, cvg = need(caps, ["cs1_f", "ci1_f", "cg_f", "cvg_f"], "model_caps")
     cmp_offset, cmp_hyst = need(comparator, ["cmp_offset_v", "cmp_hyst_v"],
                                 "model_comparator")
@@ -166,6 +169,8 @@ def block_parameters(header, netlist, folder, temp_c):
     y2_units = count(adder, ("sum_p", "b2_p"), "adder")
     summer_units = input_units + y1_units + y2_units
     summer_unit = 2.0e-15 * 3.39 * 3.39
+    ci2 = ci2_units * unit
+    cs2 = cs2_units * unit
 
     return {
         "a1":          cs1 / ci1,
@@ -176,13 +181,11 @@ def block_parameters(header, netlist, folder, temp_c):
         "gain1":       10.0 ** (gain1_db / 20.0),
         "gain2":       10.0 ** (gain2_db / 20.0),
         "cp1":         (cvg + cin1) / ci1,
-        "cp2":         cin2 / (ci2_units * unit),
+        "cp2":         cin2 / ci2,
         "tau1":        1.0 / (2.0 * math.pi * ugf1),
         "tau2":        1.0 / (2.0 * math.pi * ugf2),
-        # The slew step is taken on the first integrator only; the second
-        # drives a quarter of its load, so its rate is at least as high.
-        "slew1":       slew,
-        "slew2":       slew,
+        "slew1":       imax / ph2_load(ci1, cs1 + cin1 + cvg, cw),
+        "slew2":       imax / ph2_load(ci2, cs2 + cin2, cw),
         "swing1":      swing1,
         "swing2":      swing2,
         "vos1":        1e-3 * vos1_mv,
@@ -194,7 +197,7 @@ def block_parameters(header, netlist, folder, temp_c):
         "temp_k":      temp_c + 273.15,
         "cs1":         cs1,
         "cg":          cg,
-        "cs2":         cs2_units * unit,
+        "cs2":         cs2,
         "csum":        summer_units * summer_unit,
         "summer_gain": input_units / summer_units,
         "cmp_offset":  cmp_offset,
@@ -202,6 +205,12 @@ def block_parameters(header, netlist, folder, temp_c):
         "settle_time": SETTLE_TIME,
         "seed":        MODEL_SEED,
     }
+
+
+def ph2_load(ci, cvg, cw):
+    """Load on each OTA output in ph2: the wire estimate, and Ci in series
+    with everything on the virtual ground (Cs, the OTA input and strays)."""
+    return cw + ci * cvg / (ci + cvg)
 
 
 def worst_sample(samples):
@@ -326,7 +335,7 @@ def main():
                                                    options.samples))
     worst = dict(nominal, vos1=1e-3 * off1, vos2=1e-3 * off2)
     for name in ("a1", "g", "a2", "c1", "c2", "gain1", "gain2", "cp1", "cp2",
-                 "tau1", "tau2", "slew1", "swing1", "swing2", "white1",
+                 "tau1", "tau2", "slew1", "slew2", "swing1", "swing2", "white1",
                  "white2", "flicker1", "flicker2", "cmp_offset", "cmp_hyst"):
         report[f"param_{name}"] = nominal[name]
     report["offset_sample"] = seed

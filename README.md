@@ -14,21 +14,26 @@ Pacemakers" (H. Lee, D. Heo, J. Roh, 2008, title in translation).
 The loop is a CIFF structure with two delaying integrators, a resonator
 capacitor Cg and a passive summer in front of a StrongARM comparator.
 
+"ch" marks a chopper, which swaps its pair of lines at fs/2. Each OTA has
+one chopper at its inputs and one at its outputs, so every capacitor stays
+outside them.
+
 ```
-              +-------------------------------------------------+
-              |                    Cg (-g y2)                   |
-              v                                                 |
- INP/INN --+--> [bootstrapped  ]--> integrator1 --y1--> integrator2 --y2--+
-           |    [switches, Cs1 ]    a1 = 1/4            a2 = 1/2          |
-           |          ^                 |                                 |
-           |          | VREFP/VREFN     | c1 = 8                  c2 = 8  |
-           |          |  (DAC)          v                                 v
-           +----------+-----------> passive summer <----------------------+
-                      |                 |
-                      |                 v
-                      +-------- StrongARM + SR latch --> DOUT
- CLK --> clkgen (ph1, ph1d, ph2, ph2d, latch)
- IBIAS --> bias (pb, pc, nb, nc, VCMI)
+                           +<------------------- Cg, -g y2 --------------------+
+                           |                                                   |
+                           +------ Ci1 ------+             +------ Ci2 ------+ |
+                           v                 |             |                 | |
+ INP, INN +-> bootstrapped +-> ch > OTA1 > ch +-- y1 -> Cs2 +-> ch > OTA2 > ch +-+-- y2
+          |   switch, Cs1        CMFB         |                   CMFB         |
+          |        ^                          | c1 = 8                c2 = 8   |
+          |   VREFP or VREFN (DAC)            v                                |
+          +---------------------------> passive summer <-----------------------+
+                                              |
+                                              v
+                                    StrongARM + SR latch --> DOUT
+ CLK   --> clkgen --> ph1, ph1d, ph2, ph2d, latch, chop, chopb
+ IBIAS --> bias   --> pb, pc, nb, nc, VCMI
+ DOUT  --> level shifter (chip's, 1.8 V) --> sinc3, decimate by 32 --> data[15:0], valid
 ```
 
 ## 2. Results
@@ -36,7 +41,8 @@ capacitor Cg and a passive summer in front of a StrongARM comparator.
 The first integrator's OTA, CMFB and capacitor array are drawn (section 3),
 and every bench that holds them simulates their extracted netlists, while
 the other blocks are simulated from their schematics. The Source column
-says which. Every figure below was made by the whole sign-off run
+says which. Every figure below, apart from the model and sinc3 rows, was
+made by the whole sign-off run
 `signoff run signoff/ponsig.toml` in the clean-clone CI of commit d4cc689,
 whose circuits and benches this revision keeps. The run also writes them to
 build/signoff/ponsig/spec/table.md. Rows not met, and parts not built yet,
@@ -71,6 +77,12 @@ the design, with the worst figure over the corners (tt, ss_cold at 0.9 V and
 | Input switch leakage | at most 16 pA | 2.8 pA | ff_hot | bootswitch_tran | schematic | met |
 | Clock non-overlap | at least 20 ns | 36 ns | ff_hot | clkgen_tran | schematic | met |
 | Comparator sign at +/- 1 mV | correct | correct | every corner | comparator_tran | schematic | met |
+| Peak SNDR in 250 Hz, -4 dBFS tone, 65536 clocks | at least 50 dB | 52.0 dB | ff_hot | model | model | met |
+| Same, stretch at tt | at least 58 dB | 54.6 dB | tt | model | model | missed, pending |
+| Model against transistors, corrected DC means at +/- half scale | at most 2 % FS | 0.285 % FS | ff_hot | model | model and extracted core | met |
+| Sinc3 output words against a direct convolution, unknown outputs after reset | none | 0 of 2752 | no corner | sinc3_sim | RTL | met |
+| Sinc3 worst slack, slow and fast Liberty corners | at least 0 ns | 0.70 ns, 0.16 ns | ss 100 C, ff -40 C | sinc3_flow | routed sky130hd | met |
+| Sinc3 routing violations | none | 0 | no corner | sinc3_flow | routed sky130hd | met |
 
 The clean-clone CI run of the same code at commit d4cc689 took 23 min 6 s of
 wall time on 8 cores and 144 CPU-minutes, within the budget of 150, while
@@ -83,12 +95,17 @@ beside those of the schematic. At the four corner crossings (section 6, on
 the schematic) three bootstrap rows are missed, and 30 mismatch samples at
 tt meet the offset row in every sample.
 
-The model rows (peak SNDR at the worst corner, agreement with the
-transistors) and the sinc3 rows are not built yet and stand in
-signoff/pending, with the remaining planted faults and the datasheet. The
-PSRR and mismatch figures are fixed-seed samples of the kit's mismatch
+The model and sinc3 rows come from single runs of their benches on this
+revision (`signoff sim signoff/ponsig.toml model --corner tt`, and
+`ss_cold`, `ff_hot`; `sinc3_sim`; `sinc3_flow`), listed in the Ponsig datasheet,
+section 3. The model's dynamic range is 58.0 dB and its
+peak SNDR 53.2 dB at -6 dBFS at ff_hot (`make sweep`). The model's planted
+fault (a Ci2 unit left out) and the sinc3's (a comb with the wrong delay)
+are caught. The PSRR and mismatch figures are fixed-seed samples of the kit's mismatch
 models. The unchopped AC PSRR of the first integrator is printed beside
 them (`psrr_unchopped`, 65.8 dB worst without mismatch, extracted core).
+
+![Model SNDR against level at ff_hot, from make sweep](doc/images/model_sndr_level.png)
 
 ## 3. Layout
 
@@ -135,10 +152,21 @@ Two commands do all set-up:
 
 `make layout` writes the GDS of the drawn cells, `make extract` adds the
 OTA's merged extraction that the modulator's benches simulate, and
-`make pictures` redraws the layout pictures. `make tolerance`,
-`make mismatch` and `make crossings` run the studies of the design notes
-outside CI. `make sim BENCH=name CORNER=ss_cold` runs one bench
-at one corner while designing.
+`make pictures` redraws the layout pictures. `make sim BENCH=name
+CORNER=ss_cold` runs one bench at one corner while designing. The other
+targets run single parts and the studies of the design notes outside CI:
+
+| Target | What it runs |
+|---|---|
+| `make sinc3` | The sinc3's self-checking Icarus bench (tb/), as the `sinc3_sim` bench runs it |
+| `make flow` | The sinc3 through the kit's stock OpenROAD flow on sky130hd, slow and fast corners, into build/flow |
+| `make sweep` | The model bench at the worst corner (`WORST=ff_hot`), then the model's SNDR against input level and its spectrum (doc/images) |
+| `make overstress` | The bootstrapped switch at 1.1 V with full-scale and over-range inputs |
+| `make plots` | The OTA loop-gain and PSRR plots of the datasheet (doc/images) |
+| `make tolerance`, `make mismatch`, `make crossings` | The simulator tolerance study, 30 mismatch samples, the corner crossings |
+
+The datasheet is doc/datasheet.rst, the design notes doc/design_notes.rst
+and the design review doc/design_review.rst.
 
 ## 5. Pins
 
@@ -164,9 +192,13 @@ Full scale is VREFP - VREFN = 0.5 V differential, and u = (INP - INN) /
 |---|---|
 | cells/ | One SPICE subcircuit per leaf block, and the parents integrator1, integrator2 and modulator, which hold instances only |
 | layout/ | Magic scripts of the drawn cells |
-| benches/ | Plain ngspice testbenches, one per row group |
-| scripts/ | Spectrum, DC-mean and PSRR post scripts, the ideal difference equations, the extraction merge and the layout pictures |
-| studies/ | The corner crossings, a configuration that CI never runs |
+| benches/ | Plain ngspice testbenches, one per row group, and the block decks that the model bench reads |
+| model/ | The real-number SystemVerilog model of the modulator and its record harness |
+| rtl/ | The sinc3 decimator, synthesisable SystemVerilog |
+| tb/ | The sinc3's self-checking Icarus bench around the model |
+| flow/ | The sinc3's OpenROAD flow settings, constraints and figure readers |
+| scripts/ | Spectrum, DC-mean and PSRR post scripts, the ideal difference equations, the model bench, the level sweep, the noise budget, the extraction merge and the plots |
+| studies/ | The corner crossings and the overstress runs, a configuration that CI never runs |
 | signoff/ | The sign-off configurations (the modulator's and one for each drawn cell), the locked limits and the pending list |
 | tests/ | Script tests, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | Design-review findings, design notes and the layout pictures |
+| doc/ | Datasheet, design-review findings, design notes, and the plots and layout pictures |

@@ -240,6 +240,19 @@ def write_parameters(parameters, path):
             handle.write(f"{name} {value:.17g}\n")
 
 
+def read_parameters(path):
+    parameters = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if len(fields) != 2:
+                raise BenchError(f"{path}: line {number} is not a name and a value")
+            parameters[fields[0]] = float(fields[1])
+    if not parameters:
+        raise BenchError(f"{path}: no parameters")
+    return parameters
+
+
 def run_model(parameters, stimulus, folder, name):
     """Run the model over one input record; return bits, y1 and y2."""
     os.makedirs(folder, exist_ok=True)

@@ -19,22 +19,9 @@ import ideal_loop
 import model_bench
 import sndr
 from bitstream import RecordError
-from model_bench import BenchError
+from model_bench import BenchError, read_parameters
 
 LEVELS = [-60, -50, -40, -30, -20, -15, -10, -6, -4, -3, -2, -1, 0]
-
-
-def read_parameters(path):
-    parameters = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if len(fields) != 2:
-                raise BenchError(f"{path}: line {number} is not a name and a value")
-            parameters[fields[0]] = float(fields[1])
-    if not parameters:
-        raise BenchError(f"{path}: no parameters")
-    return parameters
 
 
 def dynamic_range(levels, figures):

@@ -29,21 +29,10 @@ import numpy as np
 import ideal_loop
 import model_bench
 import sndr
-from model_bench import BenchError
+from model_bench import BenchError, read_parameters
 
 BOLTZMANN = 1.380649e-23
 OSR = 32
-
-
-def read_parameters(path):
-    parameters = {}
-    with open(path) as handle:
-        for number, line in enumerate(handle, start=1):
-            fields = line.split()
-            if len(fields) != 2:
-                raise BenchError(f"{path}: line {number} is not a name and a value")
-            parameters[fields[0]] = float(fields[1])
-    return parameters
 
 
 def shaping_rms(a1):

@@ -197,7 +197,9 @@ ran.
      - What it holds
    * - CI
      - ``signoff run signoff/ponsig.toml``, clean-clone CI of commit d4cc689,
-       whose circuits and benches this revision keeps
+       whose circuits and benches this revision keeps; the clean-clone CI of
+       commit 294ed2e printed the same figures for these rows, and the same
+       model and sinc3 figures as runs M, T and F
      - every row of section 4, worst figure over the corners and samples
    * - B
      - ``signoff sim signoff/ponsig.toml ota_ac cmfb_loop comparator_tran
@@ -226,19 +228,19 @@ ran.
    * - M-tt, M-ss, M-ff
      - ``signoff sim signoff/ponsig.toml model --corner tt`` (and
        ``ss_cold``, ``ff_hot``), one corner a run, on the cells and benches
-       of this revision after ``make extract``
+       of commit 294ed2e after ``make extract``
      - model parameters, model figures and the transistor DC means compared
        with them (sections 7 and 10)
    * - W
      - ``make sweep`` (the ``model`` bench at ff_hot, then
-       ``scripts/model_sweep.py``), on this revision
+       ``scripts/model_sweep.py``), on commit 294ed2e
      - model SNDR against input level and the model's spectrum at ff_hot
        (section 10)
    * - T
-     - ``signoff sim signoff/ponsig.toml sinc3_sim``, on this revision
+     - ``signoff sim signoff/ponsig.toml sinc3_sim``, on commit 294ed2e
      - sinc3 bench figures (section 11)
    * - F
-     - ``signoff sim signoff/ponsig.toml sinc3_flow``, on this revision
+     - ``signoff sim signoff/ponsig.toml sinc3_flow``, on commit 294ed2e
      - sinc3 flow figures (section 11)
 
 4. Electrical characteristics
@@ -1436,7 +1438,7 @@ word rate corrects the droop and sets the final band.
 
 The figures of the bench and the flow are listed in the table below, from
 runs T (``signoff sim signoff/ponsig.toml sinc3_sim``) and F (``signoff sim
-signoff/ponsig.toml sinc3_flow``) of this revision.
+signoff/ponsig.toml sinc3_flow``) of commit 294ed2e.
 
 .. list-table::
    :header-rows: 1

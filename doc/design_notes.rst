@@ -120,6 +120,60 @@ figures at a larger step.
 2. Sign-off run
 ===============
 
+With the model, the sinc3 and their planted faults added, the clean-clone
+``.ci/run`` of commit 294ed2e took 41 min 13 s of wall time on 8 cores and
+178 CPU-minutes of user time (10687 s, and 66 s of system time, from
+``/usr/bin/time``), over the budget of 150 CPU-minutes and the aim of 30
+minutes of wall time. It ended in SIGNOFF OPEN for signoff/ponsig.toml and
+SIGNOFF PASS for the three drawn cells, with every figure of the earlier
+rows as in the run of commit d4cc689 below. The time of each bench, summed
+over its runs from the start and end of each run's files, is given in the
+table below; the ``faults`` check took a further 1059 s of wall time, most
+of it the ``model`` bench at three corners on the copy with the model's
+planted fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds
+   * - ``mod_dc`` (two 320-clock records a run)
+     - 6
+     - 3121
+   * - ``model`` (block decks, 30 offset samples, the model runs and the
+       two 320-clock transistor records)
+     - 3
+     - 2020
+   * - ``psrr`` (168 clocks, with mismatch)
+     - 9
+     - 1626
+   * - ``mod_tone`` (1088 clocks)
+     - 1
+     - 789
+   * - ``psrr_nominal``
+     - 3
+     - 523
+   * - ``junction``
+     - 6
+     - 263
+   * - ``startup``
+     - 3
+     - 169
+   * - ``sinc3_flow``
+     - 1
+     - 118
+   * - all others
+     - 50
+     - 318
+
+The ``model`` bench repeats the DC records of ``mod_dc`` because benches
+share no results, and its planted fault runs it again at every corner, so
+the model adds about 2000 s of its own and about as much again in the
+``faults`` check. The budget stays listed in signoff/pending; the ripple
+record of the next revision replaces the forced-bit PSRR record, and the
+run time is to be recovered there.
+
 With the first integrator's core extracted (section 7), the clean-clone
 ``.ci/run`` of commit d4cc689, whose circuits, benches and scripts this
 revision keeps, took 23 min 6 s of wall time on 8 cores and 144 CPU-minutes
@@ -1410,8 +1464,9 @@ the model reads. The table below gives the source of each parameter.
 
 The table below gives the parameters and figures of the ``model`` bench at
 each corner, from runs M-tt, M-ss and M-ff (``signoff sim
-signoff/ponsig.toml model --corner CORNER``, one corner a run, on this
-revision after ``make extract``). The OTA, CMFB and capacitor array are
+signoff/ponsig.toml model --corner CORNER``, one corner a run, on the
+benches of commit 294ed2e after ``make extract``). The clean-clone CI of
+that commit printed the same SNDR and agreement to the last digit. The OTA, CMFB and capacitor array are
 extracted; the comparator, int2 and the adder are schematic. The
 transistor means are those of ``benches/mod_dc.sp`` run inside the same
 bench, without mismatch; the model's DC runs use the nominal parameters and
@@ -1606,10 +1661,12 @@ Before the bench existed, a model run on guessed parameters read 55.2 dB.
 tests/faults/int2_ci2_units.patch enters the second integrator's Ci2 with
 one unit a side in place of two, a slip in a unit count. The model reads
 a2 from the unit counts of int2, so a2 becomes 1. On a patched copy of
-this revision, ``signoff sim signoff/ponsig.toml model --corner tt`` read
+commit 294ed2e, ``signoff sim signoff/ponsig.toml model --corner tt`` read
 36.1 dB for ``sndr_model``, under its 50 dB, while ``model_agreement``
 stayed met at 0.13 % FS, because the transistor loop carries the same
-slip. ``signoff run`` plants it through the configuration's fault list.
+slip. ``signoff run`` plants it through the configuration's fault list, and
+in the clean-clone CI of commit 294ed2e it read 36.1 dB at tt, 35.8 dB at
+ss_cold and 36.3 dB at ff_hot, and was caught.
 
 9. Sinc3 decimator
 ==================
@@ -1626,16 +1683,17 @@ The self-checking bench (tb/sinc3_tb.sv, ``make sinc3`` and the
 every word against a direct convolution of the same bits with the 94-tap
 sinc3 kernel, resets the filter twice in mid-record (once inside a word,
 once for the single edge on which a word would be registered) and fails on
-any unknown or high-impedance output after a reset. Its run of this
-revision (``signoff sim signoff/ponsig.toml sinc3_sim``) reads 0 failures
+any unknown or high-impedance output after a reset. Its run on commit
+294ed2e (``signoff sim signoff/ponsig.toml sinc3_sim``) reads 0 failures
 of 2752 checks. The planted comb fault (tests/faults/sinc3_comb_delay.patch)
-is caught by that bench in ``signoff run``.
+is caught by that bench in ``signoff run``, as the clean-clone CI of that
+commit shows.
 
 The flow (``make flow`` and the ``sinc3_flow`` bench) runs the kit's stock
 OpenROAD flow on sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff,
 -40 C, 1.95 V) Liberty corners and a 5 % derate, and reads the worst slack
 of setup and hold at each corner from the routed design with its
-extracted parasitics. The run of this revision (``signoff sim
+extracted parasitics. The run on commit 294ed2e (``signoff sim
 signoff/ponsig.toml sinc3_flow``, 1 min 41 s of wall time) reads the figures
 in the table below.
 
@@ -1680,8 +1738,8 @@ was lengthened until it does.
 ``make sweep`` runs the ``model`` bench at the worst corner of runs M,
 ff_hot, and then ``scripts/model_sweep.py``, which runs the model with that
 corner's parameters and the worst sample's offsets over the 78.125 Hz tone
-for 65536 clocks at each level from -60 to 0 dBFS (``make sweep``, on this
-revision). Its figures are given in the table below; the source is the
+for 65536 clocks at each level from -60 to 0 dBFS (``make sweep``, on commit
+294ed2e). Its figures are given in the table below; the source is the
 model.
 
 .. list-table::

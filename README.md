@@ -84,10 +84,10 @@ the design, with the worst figure over the corners (tt, ss_cold at 0.9 V and
 | Sinc3 worst slack, slow and fast Liberty corners | at least 0 ns | 0.70 ns, 0.16 ns | ss 100 C, ff -40 C | sinc3_flow | routed sky130hd | met |
 | Sinc3 routing violations | none | 0 | no corner | sinc3_flow | routed sky130hd | met |
 
-The clean-clone CI run of the same code at commit d4cc689 took 23 min 6 s of
-wall time on 8 cores and 144 CPU-minutes, within the budget of 150, while
-its run at commit a2d7813 took 170, so the budget stays listed in
-signoff/pending (design notes, section 2). The planted fault of the OTA's
+The clean-clone CI run of commit 294ed2e, which adds the model and the
+sinc3, printed the same figures for these rows and took 41 min 13 s of wall
+time on 8 cores and 178 CPU-minutes, over the budget of 150, so the budget
+stays listed in signoff/pending (design notes, section 2). The planted fault of the OTA's
 cascode gates changes only the schematic, so with the OTA drawn it is no
 longer caught and is listed in signoff/pending, while the layout's planted
 fault is caught by LVS. The design notes (section 7) set these figures
@@ -95,13 +95,14 @@ beside those of the schematic. At the four corner crossings (section 6, on
 the schematic) three bootstrap rows are missed, and 30 mismatch samples at
 tt meet the offset row in every sample.
 
-The model and sinc3 rows come from single runs of their benches on this
-revision (`signoff sim signoff/ponsig.toml model --corner tt`, and
-`ss_cold`, `ff_hot`; `sinc3_sim`; `sinc3_flow`), listed in the Ponsig datasheet,
-section 3. The model's dynamic range is 58.0 dB and its
+The model and sinc3 rows come from single runs of their benches on commit
+294ed2e (`signoff sim signoff/ponsig.toml model --corner tt`, and
+`ss_cold`, `ff_hot`; `sinc3_sim`; `sinc3_flow`), listed in the Ponsig
+datasheet, section 3; its clean-clone CI printed the same figures. The model's dynamic range is 58.0 dB and its
 peak SNDR 53.2 dB at -6 dBFS at ff_hot (`make sweep`). The model's planted
-fault (a Ci2 unit left out) and the sinc3's (a comb with the wrong delay)
-are caught. The PSRR and mismatch figures are fixed-seed samples of the kit's mismatch
+fault (a Ci2 unit left out, 35.8 to 36.3 dB of model SNDR) and the
+sinc3's (a comb with the wrong delay) are caught in that CI run; the OTA's
+cascode-gate fault is not, and stays listed. The PSRR and mismatch figures are fixed-seed samples of the kit's mismatch
 models. The unchopped AC PSRR of the first integrator is printed beside
 them (`psrr_unchopped`, 65.8 dB worst without mismatch, extracted core).
 
@@ -148,7 +149,7 @@ Two commands do all set-up:
 | Command | What it does |
 |---|---|
 | `make run` | Installs the Python packages, builds the layouts and the OTA's merged extraction, then runs the whole modulator at tt with the -4 dBFS tone and prints its figures (about 20 minutes of one core). |
-| `make test` | Installs the Python packages, builds the layouts and the OTA's merged extraction, runs the script tests, then runs `signoff run` whole on each configuration in signoff/ (23 to 27 minutes on 8 cores and 144 to 170 CPU-minutes). |
+| `make test` | Installs the Python packages, builds the layouts and the OTA's merged extraction, runs the script tests, then runs `signoff run` whole on each configuration in signoff/ (41 minutes on 8 cores and 178 CPU-minutes in the clean-clone CI of commit 294ed2e). |
 
 `make layout` writes the GDS of the drawn cells, `make extract` adds the
 OTA's merged extraction that the modulator's benches simulate, and

@@ -282,11 +282,11 @@ def report(figures):
             print(f"{name} = {value:.6g}")
 
 
-def run_main(main):
-    """Run a post script; any record fault ends it with one line on stderr."""
+def run_main(main, errors=(RecordError,)):
+    """Run a script; any of the given faults ends it with one line on stderr."""
     script = os.path.basename(sys.argv[0])
     try:
         main()
-    except RecordError as error:
+    except errors as error:
         print(f"{script}: error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -7,7 +7,6 @@ import math
 import os
 import re
 import subprocess
-import sys
 
 import numpy as np
 
@@ -381,8 +380,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, RecordError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    bitstream.run_main(main, (BenchError, RecordError, OSError))

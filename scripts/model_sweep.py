@@ -11,10 +11,10 @@ testbench wrote at that corner (tone.params in its run folder), through
 """
 import argparse
 import os
-import sys
 
 import numpy as np
 
+import bitstream
 import ideal_loop
 import model_bench
 import sndr
@@ -103,8 +103,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, RecordError, OSError) as error:
-        print(f"model_sweep: {error}", file=sys.stderr)
-        sys.exit(1)
+    bitstream.run_main(main, (BenchError, RecordError, OSError))

@@ -22,10 +22,10 @@ band.
 """
 import argparse
 import math
-import sys
 
 import numpy as np
 
+import bitstream
 import ideal_loop
 import model_bench
 import sndr
@@ -77,11 +77,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("params", help="tone.params from a model run")
     options = parser.parse_args()
-    try:
-        rows, thermal, total = budget(read_parameters(options.params))
-    except (BenchError, KeyError, OSError) as error:
-        print(f"noise_budget: {error}", file=sys.stderr)
-        sys.exit(1)
+    rows, thermal, total = budget(read_parameters(options.params))
     print(f"{'source':52s} {'per clock uV':>13s} {'in band uV':>11s}")
     for name, sigma, band in rows:
         clock = "-" if math.isnan(sigma) else f"{sigma:.1f}"
@@ -92,4 +88,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    bitstream.run_main(main, (BenchError, KeyError, OSError))

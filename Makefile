@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN    := signoff/ponsig.toml
 
 .PHONY: setup run test pytest layout extract pictures plots flow signoff sim sinc3 sweep \
-        tolerance mismatch crossings overstress clean
+        tolerance mismatch crossings overstress lock chop_rate clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -122,6 +122,22 @@ overstress: extract
 	signoff sim studies/crossings.toml overstress \
 	    --corner ff_hot,ff_high_cold_high --at over=0,1 -j 2 \
 	    --out build/overstress
+
+# Chained integrators with forced alternating bits, the worst lock of chop
+# and bits, at the three corners with three mismatch samples
+lock: extract
+	signoff sim $(MAIN) psrr_lock --corner tt,ss_cold,ff_hot --samples 3 \
+	    -j $(JOBS) --out build/lock
+
+# Model SNDR and swing at fs/2 and fs/8 chopping, with each corner's block
+# parameters and worst mismatch offsets
+CHOP_CORNERS ?= tt,ss_cold,ff_hot
+
+chop_rate: extract
+	signoff sim $(MAIN) model --corner $(CHOP_CORNERS) -j $(JOBS) \
+	    --out build/chop_rate
+	$(PYTHON) scripts/model_chop_rate.py build/chop_rate/spec/model/*/tone.params \
+	    --work build/chop_rate/model
 
 clean:
 	rm -rf build

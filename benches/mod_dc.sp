@@ -47,7 +47,7 @@ set num_threads=1
 option reltol=1e-3
 set wr_singlescale
 set wr_vecnames
-save dout inp inn vrefp vrefn clk xmod.ph2d xmod.y1p xmod.y1n xmod.y2p
+save dout inp inn vrefp vrefn clk xmod.ph2d xmod.chop xmod.y1p xmod.y1n xmod.y2p
 +    xmod.y2n
 
 * 64 settling clocks, then 256 counted, each bit read 1 us before the next
@@ -57,16 +57,18 @@ save dout inp inn vrefp vrefn clk xmod.ph2d xmod.y1p xmod.y1n xmod.y2p
 * would blur.
 tran 1u 20.016m 0 1u
 let ph2d = v(xmod.ph2d)
+let chop = v(xmod.chop)
 let y1 = v(xmod.y1p) - v(xmod.y1n)
 let y2 = v(xmod.y2p) - v(xmod.y2n)
-wrdata dc_pos.txt v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(clk) ph2d y1 y2
+wrdata dc_pos.txt v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(clk) ph2d y1 y2 chop
 
 alter vinp dc = 0.375
 alter vinn dc = 0.625
 tran 1u 20.016m 0 1u
 let ph2d = v(xmod.ph2d)
+let chop = v(xmod.chop)
 let y1 = v(xmod.y1p) - v(xmod.y1n)
 let y2 = v(xmod.y2p) - v(xmod.y2n)
-wrdata dc_neg.txt v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(clk) ph2d y1 y2
+wrdata dc_neg.txt v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(clk) ph2d y1 y2 chop
 .endc
 .end

@@ -44,11 +44,12 @@ set num_threads=1
 * Every whole-modulator deck runs at the default reltol of 1e-3, because the
 * tolerance study fitted the same loop residual at 1e-3, 1e-4 and 1e-5.
 option reltol=1e-3
-save dout inp inn vrefp vrefn clk xmod.ph2d
+save dout inp inn vrefp vrefn clk xmod.ph2d xmod.chop
 tran 1u 68.016m 0 1u
 let ph2d = v(xmod.ph2d)
+let chop = v(xmod.chop)
 set wr_singlescale
 set wr_vecnames
-wrdata dout.txt v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(clk) ph2d
+wrdata dout.txt v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(clk) ph2d chop
 .endc
 .end

@@ -51,7 +51,7 @@ set num_threads=1
 option reltol=$&rtol trtol=$&ttol chgtol=$&ctol
 set wr_singlescale
 set wr_vecnames
-save dout clk inp inn vrefp vrefn xmod.ph2d xmod.y1p xmod.y1n xmod.y2p
+save dout clk inp inn vrefp vrefn xmod.ph2d xmod.chop xmod.y1p xmod.y1n xmod.y2p
 +    xmod.y2n
 
 * 64 settling clocks, then 256 fitted, each closed by a sample 1 us before
@@ -60,7 +60,8 @@ tran 1u 20.08m 0 $&tmax
 let y1 = v(xmod.y1p) - v(xmod.y1n)
 let y2 = v(xmod.y2p) - v(xmod.y2n)
 let ph2d = v(xmod.ph2d)
-wrdata states.txt v(dout) v(clk) v(inp) v(inn) v(vrefp) v(vrefn) y1 y2 ph2d
+let chop = v(xmod.chop)
+wrdata states.txt v(dout) v(clk) v(inp) v(inn) v(vrefp) v(vrefn) y1 y2 ph2d chop
 rusage time
 .endc
 .end

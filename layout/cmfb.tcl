@@ -45,11 +45,14 @@ set half {
     scp_p  p  0  botp  cmc   ph1b
 }
 
-# Metal2 tracks above the rows and clock buses below them
+# Metal2 tracks above the rows and clock buses below them. The clock side
+# lies under a grounded metal2 sheet and metal3 cover that stop at shield_top.
 array set track {vcm 330 nb 440 top 550 bot 660 out 770 cmc 880}
-array set bus   {ph2 -330 ph1 -440 ph1b -550 ph2b -660}
-set vdda_y -780
-set vssa_y -900
+array set bus   {ph2 -400 ph1 -510 ph1b -620 ph2b -730}
+set shield_y   -280
+set shield_top  240
+set vdda_y     -850
+set vssa_y     -970
 
 # Kit generator geometry about the device centre
 array set half_box {n {158 168} p {178 173}}
@@ -58,6 +61,15 @@ array set bar_y    {n -168 p -173}
 set cap_half_x  486
 set cap_half_y  340
 set contact_y   260
+
+# PMOS gate straps. The kit PMOS couples about 4 aF less from gate to
+# source and drain than the NMOS, so its metal1 gate pad is widened until
+# every node sees the same charge from a clock and from its complement.
+# The reaches were trimmed on the capacitance-only extraction, at about
+# 0.5 aF a terminal for each 5 nm step, and cmc has its own on the inner pair.
+set strap_half  47
+set strap_cmc   46
+set strap_y     {-93 -47}
 
 proc track_of {net} {
     regsub {[pn]$} $net {} base
@@ -103,7 +115,10 @@ foreach {name type x left right gate} $devices {
 # ----------------------------------------------------------------------------
 # Sense capacitors in the middle, where their bottom plates join as cmc.
 # The n half is flipped so that both halves see the same surroundings.
-set cap_y 1420
+# The plates stand more than 8 um (Magic's coupling halo) from every clock
+# wire. Nearer, their fringe reaches the gate risers below the shield and
+# leaves up to 4 aF from ph2b alone on cmc.
+set cap_y 2020
 set caps {crp -1780 0 csp -560 0 csn 560 1 crn 1780 1}
 foreach {name x flip} $caps {
     set corner_x [expr {$x - $cap_half_x}]
@@ -190,6 +205,12 @@ foreach {name type x left right gate} $devices {
     set by $bus($gate)
     rect metal1 [expr {$x - 26}] [expr {$by - 35}] [expr {$x + 26}] -60
     rect via1   [expr {$x - 26}] [expr {$by - 26}] [expr {$x + 26}] [expr {$by + 26}]
+    if {$type eq "p"} {
+        set reach_left  [expr {$left eq "cmc" ? $strap_cmc : $strap_half}]
+        set reach_right [expr {$right eq "cmc" ? $strap_cmc : $strap_half}]
+        lassign $strap_y bottom top
+        rect metal1 [expr {$x - $reach_left}] $bottom [expr {$x + $reach_right}] $top
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -212,6 +233,24 @@ foreach tie $ties {
     set rail [expr {$type eq "n" ? $vssa_y : $vdda_y}]
     rect viali  [expr {$bx - 17}] [expr {$top - 34}] [expr {$bx + 17}] $top
     rect metal1 [expr {$bx - 26}] [expr {$rail - 40}] [expr {$bx + 26}] [expr {$top + 12}]
+    if {$type eq "n"} {
+        rect via1 [expr {$bx - 26}] [expr {$shield_y - 26}] \
+                  [expr {$bx + 26}] [expr {$shield_y + 26}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Clock shield
+# ----------------------------------------------------------------------------
+# VSSA metal2 sheet over the switch rows and metal3 cover over rows, gates and
+# buses, tied by the NMOS ring ties and a via2 row
+rect metal2 [expr {$left_end - 100}] [expr {$shield_y - 30}] \
+            [expr {$right_end + 100}] $shield_top
+rect metal3 [expr {$left_end - 100}] [expr {$vssa_y - 40}] \
+            [expr {$right_end + 100}] $shield_top
+for {set step -7} {$step <= 7} {incr step} {
+    set x [expr {400 * $step}]
+    rect via2 [expr {$x - 28}] -28 [expr {$x + 28}] 28
 }
 
 # ----------------------------------------------------------------------------

@@ -29,6 +29,7 @@ class Record:
     vrefp:    float
     vrefn:    float
     glitches: int
+    slips:    int
 
     @property
     def expected_mean(self):
@@ -256,6 +257,58 @@ def count_glitches(waveform, vdd, path="record"):
     return int(np.count_nonzero(changes > close))
 
 
+# ----------------------------------------------------------------------------
+# Chop sequence
+# ----------------------------------------------------------------------------
+def chop_toggles(waveform, vdd, path="record"):
+    """Times at which chop crosses mid-rail, either way, in order."""
+    time = waveform["time"]
+    chop = column(waveform, "chop", path)
+    middle = 0.5 * vdd
+    return np.sort(np.concatenate((crossing_times(time, chop, middle, True),
+                                   crossing_times(time, chop, middle, False))))
+
+
+def count_chop_slips(waveform, vdd, period=PERIOD, path="record"):
+    """Clocks on which chop fails to toggle, or toggles out of turn.
+
+    Toggles are counted in each clock, from one rising CLK edge to the next,
+    from the clock of the first toggle to the last whole clock. The rate is
+    the median spacing of the toggles (one clock at fs/2, four at fs/8), and
+    every clock whose count differs from one toggle at that rate, in the
+    phase that fits best, adds the difference.
+    """
+    toggles = chop_toggles(waveform, vdd, path)
+    if toggles.size < 3:
+        raise RecordError(f"{path}: chop toggles only {toggles.size} times, "
+                          f"so its rate is unknown")
+    rate = max(1, int(round(float(np.median(np.diff(toggles)) / period))))
+
+    clock = column(waveform, "clk", path)
+    rises = crossing_times(waveform["time"], clock, 0.5 * vdd, True)
+    rises = rises[max(int(np.searchsorted(rises, toggles[0])) - 1, 0):]
+    if rises.size < 2 * rate + 1:
+        raise RecordError(f"{path}: too few CLK edges after the first chop "
+                          f"toggle to count slips")
+    counts, _ = np.histogram(toggles, bins=rises)
+    clocks = np.arange(counts.size)
+    return int(min(np.sum(np.abs(counts - (clocks % rate == phase)))
+                   for phase in range(rate)))
+
+
+def sample_chop(waveform, times, vdd, path="record"):
+    """Chop state at the given times, +1 with chop high and -1 with it low."""
+    level = np.interp(times, waveform["time"], column(waveform, "chop", path))
+    high = level >= (1.0 - RAIL_SHARE) * vdd
+    low = level <= RAIL_SHARE * vdd
+    bad = np.flatnonzero(~(high | low))
+    if bad.size:
+        raise RecordError(f"{path}: chop = {level[bad[0]]:.4g} V at "
+                          f"{times[bad[0]]:.6g} s is not within "
+                          f"{RAIL_SHARE:.0%} of a rail")
+    return np.where(high, 1.0, -1.0)
+
+
 def read_record(name, start, count, vdd=None, period=PERIOD):
     """Bits and mean pin voltages of one counted window of a wrdata file."""
     path = run_path(name)
@@ -268,7 +321,8 @@ def read_record(name, start, count, vdd=None, period=PERIOD):
     means = {pin: window_mean(waveform, pin, start, count, period, path)
              for pin in PINS}
     glitches = count_glitches(waveform, vdd, path)
-    return Record(bits=bits, glitches=glitches, **means)
+    slips = count_chop_slips(waveform, vdd, period, path)
+    return Record(bits=bits, glitches=glitches, slips=slips, **means)
 
 
 # ----------------------------------------------------------------------------

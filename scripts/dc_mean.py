@@ -33,6 +33,7 @@ def mean_figures(positive, negative):
         "expected_neg":   expected_neg,
         "mean_error_pct": 100.0 * error,
         "dout_glitches":  positive.glitches + negative.glitches,
+        "chop_slips":     positive.slips + negative.slips,
     }
 
 

@@ -89,6 +89,8 @@ def fit_states(waveform, start, count, vdd, period=bitstream.PERIOD,
         "step_y1_fs":     float(abs(coefficients1[6])),
         "step_y2_fs":     float(abs(coefficients2[4])),
         "dout_glitches":  bitstream.count_glitches(waveform, vdd, path),
+        "chop_slips":     bitstream.count_chop_slips(waveform, vdd, period,
+                                                     path),
     }
 
 

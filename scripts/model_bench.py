@@ -308,14 +308,16 @@ def agreement_pct(pairs):
 # ----------------------------------------------------------------------------
 def transistor_dc(header, netlist, folder, vdd):
     run_deck("benches/mod_dc.sp", header, netlist, folder)
-    means = {}
+    means, counts = {}, {"dout_glitches": 0, "chop_slips": 0}
     for side, name in (("pos", "dc_pos.txt"), ("neg", "dc_neg.txt")):
         path = os.path.join(folder, name)
         record = bitstream.read_record(path, DC_START, DC_COUNT, vdd)
         y1, y2 = dc_mean.read_states(path, DC_START, DC_COUNT)
         means[side] = (record.expected_mean, float(np.mean(record.bits)),
                        dc_mean.corrected_mean(record.bits, y1, y2[:-1]))
-    return means
+        counts["dout_glitches"] += record.glitches
+        counts["chop_slips"] += record.slips
+    return means, counts
 
 
 # ----------------------------------------------------------------------------
@@ -364,7 +366,9 @@ def main():
     report["peak_y2_v"] = float(np.max(np.abs(y2))) * FULL_SCALE
 
     # Transistor DC records at this corner, then the model at their inputs
-    transistor = transistor_dc(header, netlist, os.path.join(folder, "mod_dc"), vdd)
+    transistor, counts = transistor_dc(header, netlist,
+                                       os.path.join(folder, "mod_dc"), vdd)
+    report.update(counts)
     pairs = []
     for side, (expected, plain, corrected) in transistor.items():
         model_plain, model_corrected = model_dc(nominal, expected, folder, "dc_" + side)

@@ -27,8 +27,8 @@ COLOURS = {"tt": "#1f77b4", "ss_cold": "#2ca02c", "ff_hot": "#d62728"}
 
 # Sampling instant of y1 and y2, 1 us before each rising CLK edge
 LEAD = 1e-6
-RIPPLE_START = 104 * PERIOD
-FIRST_CLOCK = 40
+RIPPLE_START = 112 * PERIOD
+FIRST_CLOCK = 48
 
 
 class PlotError(Exception):
@@ -102,23 +102,18 @@ def plot_psrr(path, out):
     def sampled(name):
         return np.interp(instants, time, table[name])
 
-    y1 = 1e3 * (sampled("v(y1p)") - sampled("v(y1n)"))
-    y2 = 1e3 * (sampled("v(y2p)") - sampled("v(y2n)"))
-
-    # The forced bits alternate, so each state is shown as its mean over
-    # clock pairs, which leaves the drift that the ripple causes.
-    pairs = (len(clocks) // 2) * 2
-    pair_time = 1e3 * instants[1:pairs:2]
-    y1_mean = y1[:pairs].reshape(-1, 2).mean(axis=1)
-    y2_mean = y2[:pairs].reshape(-1, 2).mean(axis=1)
+    y1 = 1e3 * sampled("y1")
+    y2 = 1e3 * sampled("y2")
 
     figure, (state_axis, supply_axis) = plt.subplots(
         2, 1, sharex=True, figsize=(6.0, 4.6), dpi=110,
         gridspec_kw={"height_ratios": [2, 1]})
-    state_axis.plot(pair_time, y1_mean, ".-", markersize=3, label="y1")
-    state_axis.plot(pair_time, y2_mean, ".-", markersize=3, label="y2")
+    state_axis.plot(1e3 * instants, y1, ".-", markersize=3, linewidth=0.5,
+                    label="y1")
+    state_axis.plot(1e3 * instants, y2, ".-", markersize=3, linewidth=0.5,
+                    label="y2")
     state_axis.axvline(1e3 * RIPPLE_START, color="grey", linewidth=0.6)
-    state_axis.set_ylabel("Two-clock mean (mV, differential)")
+    state_axis.set_ylabel("End of ph2 (mV, differential)")
     state_axis.grid(True, linewidth=0.3)
     state_axis.legend(fontsize=7)
 
@@ -129,8 +124,8 @@ def plot_psrr(path, out):
     supply_axis.set_xlabel("Time (ms)")
     supply_axis.set_xlim(1e3 * FIRST_CLOCK * PERIOD, 1e3 * time[-1])
     supply_axis.grid(True, linewidth=0.3)
-    figure.suptitle("psrr at tt without mismatch, extracted core, 30 mV "
-                    "of 250 Hz ripple", fontsize=9)
+    figure.suptitle("psrr at tt without mismatch, extracted core, closed "
+                    "loop at u = 0, 30 mV of 250 Hz ripple", fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# psrr.py    Chopped-integrator PSRR from a supply-ripple transient
+# psrr.py    Closed-loop PSRR from the loop's own bits
 # ============================================================================
 import argparse
 
@@ -8,33 +8,24 @@ import numpy as np
 
 import bitstream
 from bitstream import PERIOD, RecordError
-from ideal_loop import A1, A2
+from ideal_loop import A1
 
-WINDOW = 64
-LEAD   = 1e-6
-NODES  = ("y1p", "y1n", "y2p", "y2n", "vrefp", "vrefn", "inp", "inn", "vdda")
+RIPPLE_HZ = 250.0
+QUIET     = 64
+LEAD      = 1e-6
+NODES     = ("y1", "y2", "vrefp", "vrefn", "inp", "inn", "vdda")
 
 # A ripple under this is taken as a deck that never applied one
 RIPPLE_MIN = 1e-3
-# Supply tone allowed in the floor window, as a share of the ripple
+# Supply tone allowed in the quiet clocks, as a share of the ripple
 QUIET_SHARE = 0.01
+# Largest condition number of the scaled regression that gives a figure
+CONDITION_MAX = 1e3
 
 
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-def tone(values):
-    """Peak amplitude of the one-cycle component over exactly WINDOW clocks."""
-    phase = np.exp(-2j * np.pi * np.arange(WINDOW) / WINDOW)
-    return 2.0 * abs(values @ phase) / WINDOW
-
-
-def remove_pattern(error):
-    """Subtract the mean two-clock pattern of the floor window."""
-    pattern = np.array([error[0:WINDOW:2].mean(), error[1:WINDOW:2].mean()])
-    return error - np.resize(pattern, error.size)
-
-
 def input_gain(frequency):
     """|a1 / (1 - z^-1)|, the gain from u to y1 at the ripple frequency."""
     return A1 / abs(1.0 - np.exp(-2j * np.pi * frequency * PERIOD))
@@ -47,20 +38,57 @@ def ratio_db(ripple, error, what, path):
     return 20.0 * np.log10(ripple / error)
 
 
+def tone_fit(values, phase):
+    """Peak amplitude of the 250 Hz component, with a constant beside it."""
+    matrix = np.column_stack((np.sin(phase), np.cos(phase),
+                              np.ones(phase.size)))
+    coefficients = np.linalg.lstsq(matrix, values, rcond=None)[0]
+    return float(np.hypot(coefficients[0], coefficients[1]))
+
+
+def regression(columns, targets, path):
+    """Least squares of each target on the named columns.
+
+    The columns are scaled to unit length, and a fit whose scaled matrix is
+    ill-conditioned is refused, because its coefficients then trade against
+    each other and the 250 Hz pair need not belong to the supply.
+    """
+    names = list(columns)
+    matrix = np.column_stack([columns[name] for name in names])
+    scale = np.linalg.norm(matrix, axis=0)
+    if np.any(scale == 0.0):
+        empty = [name for name, size in zip(names, scale) if size == 0.0]
+        raise RecordError(f"{path}: regression column {empty[0]} is zero")
+    condition = np.linalg.cond(matrix / scale)
+    if not condition < CONDITION_MAX:
+        raise RecordError(f"{path}: ill-conditioned fit (condition number "
+                          f"{condition:.3g}), the bits and chop of the record "
+                          f"do not separate the loop's terms")
+    fits = []
+    for target in targets:
+        coefficients = np.linalg.lstsq(matrix, target, rcond=None)[0]
+        fits.append(dict(zip(names, coefficients)))
+    return fits, condition
+
+
 # ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
-def measure(name, start, vdd=None):
+def measure(name, start, periods=1, vdd=None):
     path = bitstream.run_path(name)
     vdd = bitstream.supply(vdd)
-    first = start - WINDOW * PERIOD - LEAD
-    if first < 0.0:
+    if periods < 1:
+        raise RecordError(f"ripple periods must be at least 1, got {periods}")
+    rippled = int(round(periods / (RIPPLE_HZ * PERIOD)))
+    first = start - QUIET * PERIOD - LEAD
+    if first - PERIOD < 0.0:
         raise RecordError(f"ripple start {start:.6g} s leaves fewer than "
-                          f"{WINDOW} clocks without ripple before it")
+                          f"{QUIET + 1} clocks without ripple before it")
 
     waveform = bitstream.read_waveform(path)
     time = waveform["time"]
-    times = first + PERIOD * np.arange(2 * WINDOW + 1)
+    clocks = QUIET + rippled
+    times = first + PERIOD * np.arange(-1, clocks + 1)
     bitstream.check_cover(time, times[0], times[-1], path)
     node = {key: np.interp(times, time, bitstream.column(waveform, key, path))
             for key in NODES}
@@ -69,33 +97,64 @@ def measure(name, start, vdd=None):
     if not full_scale > 0.0:
         raise RecordError(f"{path}: reference difference VREFP - VREFN is "
                           f"{full_scale:.6g} V, not positive")
-    y1 = (node["y1p"] - node["y1n"]) / full_scale
-    y2 = (node["y2p"] - node["y2n"]) / full_scale
+    y1 = node["y1"] / full_scale
+    y2 = node["y2"] / full_scale
     u = (node["inp"] - node["inn"]) / full_scale
 
-    # The bit of clock n is held through its ph2, so it is read at the
-    # sample that closes clock n, together with y1[n + 1].
-    v = bitstream.sample_bits(waveform, times[1], 2 * WINDOW, vdd, PERIOD,
-                              path)
+    # Sample k closes clock k - 1 of the fit: its bit, held through that
+    # clock's ph2, and its chop state are read with y1[k] and y2[k].
+    v = bitstream.sample_bits(waveform, times[0], clocks + 2, vdd, PERIOD,
+                              path).astype(float)
+    chop = bitstream.sample_chop(waveform, times, vdd, path)
 
-    e1 = remove_pattern(np.diff(y1) / A1 - (u[:-1] - v))
-    e2 = remove_pattern(np.diff(y2) / A2 - y1[:-1])
+    n = np.arange(1, clocks + 1)
+    phase = 2.0 * np.pi * RIPPLE_HZ * (times[n + 1] - start)
+    ripple_on = n > QUIET
+    columns = {
+        "input":      u[n] - v[n + 1],
+        "last_bit":   v[n],
+        "y1":         y1[n],
+        "y2":         y2[n],
+        "chop":       chop[n + 1],
+        "chop_bit":   chop[n + 1] * v[n + 1],
+        "chop_step":  0.5 * (chop[n + 1] - chop[n]),
+        "constant":   np.ones(clocks),
+        "ripple_sin": np.where(ripple_on, np.sin(phase), 0.0),
+        "ripple_cos": np.where(ripple_on, np.cos(phase), 0.0),
+        "quiet_sin":  np.where(ripple_on, 0.0, np.sin(phase)),
+        "quiet_cos":  np.where(ripple_on, 0.0, np.cos(phase)),
+    }
+    # At fs/2 every clock swaps, so the step column is chop itself.
+    if np.array_equal(columns["chop_step"], columns["chop"]):
+        del columns["chop_step"]
+    (fit1, fit2), condition = regression(
+        columns, [y1[n + 1] - y1[n], y2[n + 1] - y2[n]], path)
 
     # The ripple is read from the record, at the same instants as y1 and y2,
     # so the deck's amplitude is stated in one place only.
-    supply = node["vdda"][:-1]
-    ripple_v = tone(supply[WINDOW:])
+    supply = node["vdda"][n + 1]
+    ripple_v = tone_fit(supply[ripple_on], phase[ripple_on])
     if ripple_v < RIPPLE_MIN:
         raise RecordError(f"{path}: supply ripple is {ripple_v * 1e3:.3g} mV "
                           f"after {start:.6g} s, expected a 250 Hz ripple")
-    if tone(supply[:WINDOW]) > QUIET_SHARE * ripple_v:
-        raise RecordError(f"{path}: supply already ripples in the {WINDOW} "
+    if tone_fit(supply[~ripple_on], phase[~ripple_on]) > QUIET_SHARE * ripple_v:
+        raise RecordError(f"{path}: supply already ripples in the {QUIET} "
                           f"clocks before {start:.6g} s")
     ripple = ripple_v / full_scale
 
-    gain = input_gain(1.0 / (WINDOW * PERIOD))
-    error1, floor1 = tone(e1[WINDOW:]), tone(e1[:WINDOW])
-    error2, floor2 = tone(e2[WINDOW:]), tone(e2[:WINDOW])
+    # Errors referred to each integrator's input, then the second one to the
+    # modulator's input through a1 / (1 - z^-1). The share of each DAC step
+    # left unsettled at the end of ph2 lands in the next clock, so a1 is the
+    # sum over both clocks.
+    a1, a2 = fit1["input"] - fit1["last_bit"], fit2["y1"]
+    if not (0.5 * A1 < a1 < 2.0 * A1):
+        raise RecordError(f"{path}: fitted a1 = {a1:.4g}, the record is no "
+                          f"working loop")
+    error1 = np.hypot(fit1["ripple_sin"], fit1["ripple_cos"]) / a1
+    error2 = np.hypot(fit2["ripple_sin"], fit2["ripple_cos"]) / abs(a2)
+    floor1 = np.hypot(fit1["quiet_sin"], fit1["quiet_cos"]) / a1
+    floor2 = np.hypot(fit2["quiet_sin"], fit2["quiet_cos"]) / abs(a2)
+    gain = input_gain(RIPPLE_HZ)
 
     return {
         "psrr_db":          ratio_db(ripple, error1, "e1", path),
@@ -108,6 +167,13 @@ def measure(name, start, vdd=None):
         "e1_250_uv":        error1 * full_scale * 1e6,
         "e2_250_uv":        error2 * full_scale * 1e6,
         "floor_250_uv":     floor1 * full_scale * 1e6,
+        "lock_rho":         float(np.mean(columns["chop_bit"][ripple_on])),
+        "unsettled_pct":    -100.0 * fit1["last_bit"] / a1,
+        "fit_a1":           a1,
+        "fit_condition":    condition,
+        "dout_glitches":    bitstream.count_glitches(waveform, vdd, path),
+        "chop_slips":       bitstream.count_chop_slips(waveform, vdd, PERIOD,
+                                                       path),
     }
 
 
@@ -117,14 +183,17 @@ def measure(name, start, vdd=None):
 def main():
     parser = argparse.ArgumentParser(
         description="First-integrator and channel PSRR at 250 Hz from a "
-                    "chained-integrator transient with supply ripple.")
+                    "closed-loop transient with supply ripple.")
     parser.add_argument("record", help="wrdata file of the psrr testbench")
     parser.add_argument("--start", type=float, required=True,
                         help="rising CLK edge at which the ripple starts, s")
+    parser.add_argument("--periods", type=int, default=1,
+                        help="whole ripple periods fitted after the start")
     parser.add_argument("--vdd", type=float,
                         help="nominal supply, V (default: SIGNOFF_VDD)")
     arguments = parser.parse_args()
-    bitstream.report(measure(arguments.record, arguments.start, arguments.vdd))
+    bitstream.report(measure(arguments.record, arguments.start,
+                             arguments.periods, arguments.vdd))
 
 
 if __name__ == "__main__":

@@ -87,6 +87,7 @@ def main():
     figures = spectrum_figures(record.bits, options.period, options.tone_hz,
                                options.band)
     figures["dout_glitches"] = record.glitches
+    figures["chop_slips"] = record.slips
     bitstream.report(figures)
 
 

@@ -28,7 +28,8 @@ def wrdata_text(names, columns):
 
 
 def transient(bits, start, vdd=1.0, pins=(0.625, 0.375, 0.75, 0.25),
-              period=PERIOD, settle=2e-6, decision=0.4e-6):
+              period=PERIOD, settle=2e-6, decision=0.4e-6, chop_clocks=1,
+              skip=()):
     """Columns of a DOUT, pin and clock record with irregular steps."""
     levels = np.where(np.asarray(bits) > 0, vdd, 0.0)
     times, dout = [0.0], [0.0]
@@ -61,20 +62,31 @@ def transient(bits, start, vdd=1.0, pins=(0.625, 0.375, 0.75, 0.25),
             ph2d += [(fall + settle + decision, 0.0),
                      (fall + settle + decision + 20e-9, vdd),
                      (rise + 100e-9, vdd), (rise + 120e-9, 0.0)]
+    # Chop toggles 0.2 us after every chop_clocks-th rising CLK edge, except
+    # at the toggles listed in skip.
+    chop = [(0.0, 0.0)]
+    level = 0.0
+    for index, rise in enumerate(rises[::chop_clocks]):
+        if rise > 0.0 and index not in skip:
+            chop += [(rise + 0.2e-6, level), (rise + 0.22e-6, vdd - level)]
+            level = vdd - level
     clock_time, clock_level = np.array(clock).T
     ph2d_time, ph2d_level = np.array(ph2d).T
-    grid = np.union1d(times, np.concatenate((clock_time, ph2d_time)))
+    chop_time, chop_level = np.array(chop).T
+    grid = np.union1d(times, np.concatenate((clock_time, ph2d_time,
+                                             chop_time)))
     grid = grid[grid <= times[-1]]
 
     columns = [grid, np.interp(grid, times, np.array(dout))]
     columns += [np.full(grid.size, value) for value in pins]
     columns += [np.interp(grid, clock_time, clock_level),
+                np.interp(grid, chop_time, chop_level),
                 np.interp(grid, ph2d_time, ph2d_level)]
     return columns
 
 
 TRANSIENT_NAMES = ["time", "v(dout)", "v(inp)", "v(inn)", "v(vrefp)",
-                   "v(vrefn)", "v(clk)", "ph2d"]
+                   "v(vrefn)", "v(clk)", "chop", "ph2d"]
 
 
 @pytest.fixture

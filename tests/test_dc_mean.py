@@ -21,7 +21,7 @@ def bits_with_mean(ones, count=COUNT):
 
 def record(ones, inp, inn, vrefp=0.75, vrefn=0.25, glitches=0):
     return Record(bits=bits_with_mean(ones), inp=inp, inn=inn, vrefp=vrefp,
-                  vrefn=vrefn, glitches=glitches)
+                  vrefn=vrefn, glitches=glitches, slips=0)
 
 
 # ----------------------------------------------------------------------------
@@ -86,7 +86,8 @@ def test_script(write_transient, run_script):
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert list(values) == ["mean_pos", "expected_pos", "mean_neg",
-                            "expected_neg", "mean_error_pct", "dout_glitches"]
+                            "expected_neg", "mean_error_pct", "dout_glitches",
+                            "chop_slips"]
     assert values["dout_glitches"] == 0
     assert values["mean_pos"] == pytest.approx(0.515625)
     assert values["expected_pos"] == pytest.approx(0.5)

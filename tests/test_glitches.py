@@ -14,7 +14,7 @@ BITS  = np.array([1, -1, -1, 1, 1, 1, -1, 1] * 8)
 
 def waveform(columns):
     return dict(zip(["time", "dout", "inp", "inn", "vrefp", "vrefn", "clk",
-                     "ph2d"], columns))
+                     "chop", "ph2d"], columns))
 
 
 def pulse(columns, at, width, level):
@@ -95,3 +95,50 @@ def test_clock_never_falls():
     columns[6] = np.ones_like(columns[6])
     with pytest.raises(RecordError, match="no falling CLK edge"):
         bitstream.count_glitches(waveform(columns), 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Chop slips
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("chop_clocks", [1, 4])
+def test_regular_chop_has_no_slip(chop_clocks):
+    columns = transient(BITS, START, chop_clocks=chop_clocks)
+    assert bitstream.count_chop_slips(waveform(columns), 1.0) == 0
+
+
+@pytest.mark.parametrize("chop_clocks, skip, slips", [
+    (1, (9,), 1), (1, (9, 10), 2), (1, (9, 30), 2), (4, (5,), 1)])
+def test_missed_toggles_count(chop_clocks, skip, slips):
+    columns = transient(BITS, START, chop_clocks=chop_clocks, skip=skip)
+    assert bitstream.count_chop_slips(waveform(columns), 1.0) == slips
+
+
+def test_extra_toggle_counts():
+    columns = transient(BITS, START)
+    at = START + 20.5 * 62.5e-6
+    columns = pulse_column(columns, 7, at, 1e-6)
+    assert bitstream.count_chop_slips(waveform(columns), 1.0) == 2
+
+
+def test_stuck_chop_fails():
+    columns = transient(BITS, START)
+    columns[7] = np.zeros_like(columns[7])
+    with pytest.raises(RecordError, match="chop toggles only 0 times"):
+        bitstream.count_chop_slips(waveform(columns), 1.0)
+
+
+def test_ngspice_record_has_no_slip():
+    record = bitstream.read_record(str(CASES / "wrdata_tran.txt"), 62.5e-6,
+                                   16, vdd=1.0)
+    assert record.slips == 0
+
+
+def pulse_column(columns, index, at, width):
+    """Invert one column for a while, with 20 ns edges."""
+    time = columns[0]
+    grid = np.union1d(time, [at - 10e-9, at + 10e-9, at + width - 10e-9,
+                             at + width + 10e-9])
+    out = [np.interp(grid, time, values) for values in columns]
+    inside = (grid >= at + 10e-9) & (grid <= at + width - 10e-9)
+    out[index] = np.where(inside, 1.0 - out[index], out[index])
+    return [grid] + out[1:]

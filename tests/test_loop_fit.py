@@ -13,7 +13,7 @@ PERIOD = 62.5e-6
 START  = 0.004
 COUNT  = 256
 NAMES  = ["time", "dout", "clk", "inp", "inn", "vrefp", "vrefn", "y1", "y2",
-          "ph2d"]
+          "ph2d", "chop"]
 
 
 def states(noise1=0.0, noise2=0.0, step=0.0, leak=0.0, unsettled=0.0,
@@ -47,20 +47,21 @@ def record(u, v, y1, y2, vdd=1.0):
     for n in range(u.size):
         sample = first + (n - 1) * PERIOD
         fall = sample + 1e-6 - 0.5 * PERIOD
-        for t, clock, bit, state, ph2d in (
-                (fall - 10e-9, vdd, v[n - 1], n - 1, vdd),
-                (fall + 10e-9, 0.0, v[n - 1], n - 1, vdd),
-                (fall + 0.2e-6, 0.0, v[n], n - 1, 0.0),
-                (fall + 0.5e-6, 0.0, v[n], n - 1, vdd),
-                (fall + 2e-6, 0.0, v[n], n, vdd),
-                (sample, 0.0, v[n], n, vdd),
-                (sample + 1e-6 - 10e-9, 0.0, v[n], n, vdd),
-                (sample + 1e-6 + 10e-9, vdd, v[n], n, 0.0)):
+        chop = vdd * (n % 2)
+        for t, clock, bit, state, ph2d, chopped in (
+                (fall - 10e-9, vdd, v[n - 1], n - 1, vdd, chop),
+                (fall + 10e-9, 0.0, v[n - 1], n - 1, vdd, chop),
+                (fall + 0.2e-6, 0.0, v[n], n - 1, 0.0, chop),
+                (fall + 0.5e-6, 0.0, v[n], n - 1, vdd, chop),
+                (fall + 2e-6, 0.0, v[n], n, vdd, chop),
+                (sample, 0.0, v[n], n, vdd, chop),
+                (sample + 1e-6 - 10e-9, 0.0, v[n], n, vdd, chop),
+                (sample + 1e-6 + 10e-9, vdd, v[n], n, 0.0, vdd - chop)):
             if t >= 0.0:
                 rows.append((t, vdd * (bit > 0), clock, 0.5 + 0.25 * u[n],
                              0.5 - 0.25 * u[n], 0.75, 0.25,
                              0.5 * y1[max(state, 0)], 0.5 * y2[max(state, 0)],
-                             ph2d))
+                             ph2d, chopped))
     table = np.array(rows)
     return [table[:, k] for k in range(table.shape[1])]
 
@@ -150,7 +151,7 @@ def test_script(tmp_path, run_script):
     path = tmp_path / "states.txt"
     path.write_text(wrdata_text(["time", "v(dout)", "v(clk)", "v(inp)",
                                  "v(inn)", "v(vrefp)", "v(vrefn)", "y1", "y2",
-                                 "ph2d"],
+                                 "ph2d", "chop"],
                                 record(*states(noise1=1e-4))))
     result = run_script("loop_fit.py", "states.txt", "--start", START,
                         "--count", COUNT)

@@ -106,7 +106,8 @@ def test_script_matches_api(write_transient, run_script):
                         "--count", 1024)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["sndr_db", "signal_dbfs", "bits", "dout_glitches"]
+    assert list(values) == ["sndr_db", "signal_dbfs", "bits", "dout_glitches",
+                            "chop_slips"]
     assert values["dout_glitches"] == 0
 
     expected = sndr.spectrum_figures(bits)

@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+# ============================================================================
+# psrr_lock.py    PSRR of the chained integrators, forced bits
+# ============================================================================
+import argparse
+
+import numpy as np
+
+import bitstream
+from bitstream import PERIOD, RecordError
+from ideal_loop import A1, A2
+
+WINDOW = 64
+LEAD   = 1e-6
+NODES  = ("y1p", "y1n", "y2p", "y2n", "vrefp", "vrefn", "inp", "inn", "vdda")
+
+# A ripple under this is taken as a deck that never applied one
+RIPPLE_MIN = 1e-3
+# Supply tone allowed in the floor window, as a share of the ripple
+QUIET_SHARE = 0.01
+
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+def tone(values):
+    """Peak amplitude of the one-cycle component over exactly WINDOW clocks."""
+    phase = np.exp(-2j * np.pi * np.arange(WINDOW) / WINDOW)
+    return 2.0 * abs(values @ phase) / WINDOW
+
+
+def remove_pattern(error):
+    """Subtract the mean two-clock pattern of the floor window."""
+    pattern = np.array([error[0:WINDOW:2].mean(), error[1:WINDOW:2].mean()])
+    return error - np.resize(pattern, error.size)
+
+
+def input_gain(frequency):
+    """|a1 / (1 - z^-1)|, the gain from u to y1 at the ripple frequency."""
+    return A1 / abs(1.0 - np.exp(-2j * np.pi * frequency * PERIOD))
+
+
+def ratio_db(ripple, error, what, path):
+    if not error > 0.0:
+        raise RecordError(f"{path}: {what} has no 250 Hz component at all, "
+                          f"which no simulation gives")
+    return 20.0 * np.log10(ripple / error)
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+def measure(name, start, vdd=None):
+    path = bitstream.run_path(name)
+    vdd = bitstream.supply(vdd)
+    first = start - WINDOW * PERIOD - LEAD
+    if first < 0.0:
+        raise RecordError(f"ripple start {start:.6g} s leaves fewer than "
+                          f"{WINDOW} clocks without ripple before it")
+
+    waveform = bitstream.read_waveform(path)
+    time = waveform["time"]
+    times = first + PERIOD * np.arange(2 * WINDOW + 1)
+    bitstream.check_cover(time, times[0], times[-1], path)
+    node = {key: np.interp(times, time, bitstream.column(waveform, key, path))
+            for key in NODES}
+
+    full_scale = np.mean(node["vrefp"] - node["vrefn"])
+    if not full_scale > 0.0:
+        raise RecordError(f"{path}: reference difference VREFP - VREFN is "
+                          f"{full_scale:.6g} V, not positive")
+    y1 = (node["y1p"] - node["y1n"]) / full_scale
+    y2 = (node["y2p"] - node["y2n"]) / full_scale
+    u = (node["inp"] - node["inn"]) / full_scale
+
+    # The bit of clock n is held through its ph2, so it is read at the
+    # sample that closes clock n, together with y1[n + 1].
+    v = bitstream.sample_bits(waveform, times[1], 2 * WINDOW, vdd, PERIOD,
+                              path)
+
+    e1 = remove_pattern(np.diff(y1) / A1 - (u[:-1] - v))
+    e2 = remove_pattern(np.diff(y2) / A2 - y1[:-1])
+
+    # The ripple is read from the record, at the same instants as y1 and y2,
+    # so the deck's amplitude is stated in one place only.
+    supply = node["vdda"][:-1]
+    ripple_v = tone(supply[WINDOW:])
+    if ripple_v < RIPPLE_MIN:
+        raise RecordError(f"{path}: supply ripple is {ripple_v * 1e3:.3g} mV "
+                          f"after {start:.6g} s, expected a 250 Hz ripple")
+    if tone(supply[:WINDOW]) > QUIET_SHARE * ripple_v:
+        raise RecordError(f"{path}: supply already ripples in the {WINDOW} "
+                          f"clocks before {start:.6g} s")
+    ripple = ripple_v / full_scale
+
+    gain = input_gain(1.0 / (WINDOW * PERIOD))
+    error1, floor1 = tone(e1[WINDOW:]), tone(e1[:WINDOW])
+    error2, floor2 = tone(e2[WINDOW:]), tone(e2[:WINDOW])
+
+    return {
+        "psrr_db":          ratio_db(ripple, error1, "e1", path),
+        "psrr_channel_db":  ratio_db(ripple, error1 + error2 / gain,
+                                     "e1 + e2", path),
+        "floor_db":         ratio_db(ripple, floor1, "the e1 floor", path),
+        "channel_floor_db": ratio_db(ripple, floor1 + floor2 / gain,
+                                     "the e1 + e2 floor", path),
+        "ripple_mv":        ripple_v * 1e3,
+        "e1_250_uv":        error1 * full_scale * 1e6,
+        "e2_250_uv":        error2 * full_scale * 1e6,
+        "floor_250_uv":     floor1 * full_scale * 1e6,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser(
+        description="First-integrator and channel PSRR at 250 Hz from a "
+                    "chained-integrator transient with supply ripple.")
+    parser.add_argument("record", help="wrdata file of the psrr testbench")
+    parser.add_argument("--start", type=float, required=True,
+                        help="rising CLK edge at which the ripple starts, s")
+    parser.add_argument("--vdd", type=float,
+                        help="nominal supply, V (default: SIGNOFF_VDD)")
+    arguments = parser.parse_args()
+    bitstream.report(measure(arguments.record, arguments.start, arguments.vdd))
+
+
+if __name__ == "__main__":
+    bitstream.run_main(main)

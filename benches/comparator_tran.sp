@@ -11,6 +11,13 @@ vssd   vssd  0    0
 vclk   clks  0    pulse(0 {vdd} 31.45u 20n 20n 31.03u 62.5u)
 rclk   clks  clk  1k
 
+* bit latch phases, ph2 rising 1 us after the strobe and ph2d 20 ns later
+* The window is held open longer than the clkgen's at any corner, so the
+* decision time is the comparator's own. ph2d falls after the strobe, as in
+* the clkgen.
+vph2   ph2   0    pulse(0 {vdd} 32.45u 5n 5n 30.05u 62.5u)
+vph2d  ph2d  0    pulse(0 {vdd} 32.47u 5n 5n 30.09u 62.5u)
+
 * +1 mV then -1 mV around 0.5 V, stepped early in each reset phase
 vcm    cm    0    0.5
 vdif   dif   0    pulse(-0.5m 0.5m 62.6u 1u 1u 61.5u 125u)
@@ -24,7 +31,7 @@ cinp   inp   0    0.45p
 cinn   inn   0    0.45p
 
 * comparator under test, with bit decode and DOUT pin loads
-xcmp   inp inn clk out outb vddd vssd  comparator
+xcmp   inp inn clk ph2 ph2d out outb vddd vssd  comparator
 cout   out   0    120f
 coutb  outb  0    20f
 

@@ -15,6 +15,13 @@ vssd   vssd  0    0
 vclk   clks  0    pulse(0 {vdd} 31.45u 20n 20n 31.03u {period})
 rclk   clks  clk  1k
 
+* bit latch phases, ph2 rising 1 us after the strobe and ph2d 20 ns later
+* The window is held open longer than the clkgen's at any corner, so the
+* decision time is the comparator's own. ph2d falls after the strobe, as in
+* the clkgen.
+vph2   ph2   0    pulse(0 {vdd} 32.45u 5n 5n 30.05u {period})
+vph2d  ph2d  0    pulse(0 {vdd} 32.47u 5n 5n 30.09u {period})
+
 * The difference climbs from -0.5 mV in 50 uV stairs for 20 clocks, then
 * falls back, each stair taken early in the reset phase.
 vcm    cm    0    0.5
@@ -30,7 +37,7 @@ rinn   sn    inn  10meg
 cinp   inp   0    0.45p
 cinn   inn   0    0.45p
 
-xcmp   inp inn clk out outb vddd vssd  comparator
+xcmp   inp inn clk ph2 ph2d out outb vddd vssd  comparator
 cout   out   0    120f
 coutb  outb  0    20f
 

@@ -81,7 +81,7 @@ xint2  y1p y1n vcm vcmi y2p y2n pb pc nb nc ph1 ph1b ph1d ph1db ph2 ph2b
 +      ph2d ph2db chop chopb vdda vdda 0 integrator2
 xsum   inp inn y1p y1n y2p y2n vcm sum_p sum_n ph1d ph1db ph2 ph2b ph2d ph2db
 +      vdda 0 adder
-xcmp   sum_p sum_n latch cmp cmpb vddd 0 comparator
+xcmp   sum_p sum_n latch ph2 ph2d cmp cmpb vddd 0 comparator
 ccmp   cmp   0     100f
 
 * ----------------------------------------------------------------------------

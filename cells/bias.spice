@@ -4,10 +4,12 @@
 .subckt bias ibias pb pc nb nc vcmi vdda vssa
 
 * Input diode, 50 nA
-* Half a folding sink in the same units, so each sink copies twice the input.
+* A quarter of a folding sink in the same units, so each sink copies four
+* times the input. Twice the first cut's ratio settles each DAC step to
+* 1 % at ss_cold.
 * The gate is tied to the pin through a short poly resistor, because nb
 * leaves the cell as its own net. It carries no DC current.
-xdin   ibias  nb    vssa  vssa  sky130_fd_pr__nfet_01v8      w=2.5   l=4   nf=1  m=4  mult=4  as=0.725   ad=0.725   ps=5.58  pd=5.58
+xdin   ibias  nb    vssa  vssa  sky130_fd_pr__nfet_01v8      w=2.5   l=4   nf=1  m=2  mult=2  as=0.725   ad=0.725   ps=5.58  pd=5.58
 xrnb  ibias  nb  vssa  sky130_fd_pr__res_high_po  w=0.35  l=10
 
 * PMOS reference, 25 nA

@@ -36,6 +36,33 @@ xmne  y   en   dn   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.
 xmna  dn  a    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
 .ends clkgen_tinv
 
+* Clocked inverter with a select, driving y only while en and sel are high
+.subckt clkgen_tinvsel a y en enb sel selb vdd vss
+xmpa  up   a     vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xmpe  ups  enb   up   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xmps  y    selb  ups  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xmns  y    sel   dns  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xmne  dns  en    dn   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xmna  dn   a     vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+.ends clkgen_tinvsel
+
+* Toggle stage of the divider, flipping in ph1 when t was high in ph2
+.subckt clkgen_toggle t tb state stateb ph1 ph1b ph2 ph2b vdd vss
+xdmt   stateb  master   ph2   ph2b  t   tb  vdd vss  clkgen_tinvsel
+xdmh   state   master   ph2   ph2b  tb  t   vdd vss  clkgen_tinvsel
+xdmi   master  masterb  vdd   vss   clkgen_inv
+xdmk   masterb master   ph2b  ph2   vdd vss  clkgen_tinv
+xds    master  state    ph1   ph1b  vdd vss  clkgen_tinv
+xdsi   state   stateb   vdd   vss   clkgen_inv  wn=0.42 wp=1.68  $ skewed, sets the state out of a metastable start
+xdsk   stateb  state    ph1b  ph1   vdd vss  clkgen_tinv
+
+* 100 fF on each latch node, as in the first stage
+xcm    master   vss  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
+xcmb   masterb  vss  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
+xcs    state    vss  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
+xcsb   stateb   vss  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
+.ends clkgen_toggle
+
 * NOR whose rising edge is slow, with the same delay resistor as clkgen_slowrise
 .subckt clkgen_slownor a b y vdd vss lr=15
 xmpa  upa  a    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
@@ -71,15 +98,21 @@ xo1d   m1     ph1d   vddd vssd  clkgen_inv  wn=1 wp=2
 xo1db  k1     ph1db  vddd vssd  clkgen_inv  wn=1 wp=2
 
 * phase 2, held off until ph1d has fallen
+* The longer gap gives the comparator's slow decisions time to reach the bit
+* latch, which closes on the rise of ph2.
 xs2    clkb   ph1db  s2n  vddd vssd  clkgen_nand2
-xg2    s2n    g2     vddd vssd  clkgen_slowrise  lr=18
+xg2    s2n    g2     vddd vssd  clkgen_slowrise  lr=20  $ bin limit of the 0.42 um PMOS
 xb2    g2     b2     vddd vssd  clkgen_inv
 xt2    b2     t2     vddd vssd  clkgen_inv
 xo2    b2     ph2    vddd vssd  clkgen_inv  wn=1 wp=2
 xo2b   t2     ph2b   vddd vssd  clkgen_inv  wn=1 wp=2
 
-* phase 2 delayed
-xh2    t2     h2     vddd vssd  clkgen_slowrise  lr=5
+* phase 2 delayed, both edges held back
+* The rise lags ph2 by more than the comparator bit latch needs to close and
+* settle its output, so the DAC and DOUT see the same bit. The slow node d2
+* drives only xh2, whose own delay resistor limits the crossover current.
+xd2    b2     d2     vddd vssd  clkgen_slowrise  lr=8
+xh2    d2     h2     vddd vssd  clkgen_slowrise  lr=5
 xk2    h2     k2     vddd vssd  clkgen_inv
 xm2    k2     m2     vddd vssd  clkgen_inv
 xo2d   m2     ph2d   vddd vssd  clkgen_inv  wn=1 wp=2
@@ -90,7 +123,12 @@ xl0    s2n    l0     vddd vssd  clkgen_slowrise  lr=2
 xl1    l0     l1     vddd vssd  clkgen_inv
 xl2    l1     latch  vddd vssd  clkgen_inv  wn=0.42 wp=0.84
 
-* chopper divider, master open in ph2, slave open in ph1
+* chopper divider by eight, a synchronous three-bit counter
+* Every stage is clocked by ph2 and ph1, so all bits and chop change early in
+* ph1. Each of the eight states is part of the count, so any power-up state
+* gives the right period.
+
+* first stage, master open in ph2, slave open in ph1
 * The latches are clocked by the non-overlapping phases, so the toggle loop
 * cannot race, and chop swaps early in ph1 while both integrators hold.
 xdm    stateb  master   ph2   ph2b  vddd vssd  clkgen_tinv
@@ -100,12 +138,26 @@ xds    master  state    ph1   ph1b  vddd vssd  clkgen_tinv
 xdsi   state   stateb   vddd  vssd  clkgen_inv  wn=0.42 wp=1.68  $ skewed, sets the state out of a metastable start
 xdsk   stateb  state    ph1b  ph1   vddd vssd  clkgen_tinv
 
+* divider loads
+* 100 fF on each latch node, so a flip moves far more charge than the
+* solver's tolerance and the divider cannot slip in one step.
+xcm    master   vssd  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
+xcmb   masterb  vssd  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
+xcs    state    vssd  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
+xcsb   stateb   vssd  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
+
+* second and third stages
+xcyn   state   state1   carryb  vddd vssd  clkgen_nand2
+xcy    carryb  carry    vddd    vssd  clkgen_inv
+xdv1   state   stateb   state1  stateb1  ph1 ph1b ph2 ph2b vddd vssd  clkgen_toggle
+xdv2   carry   carryb   state2  stateb2  ph1 ph1b ph2 ph2b vddd vssd  clkgen_toggle
+
 * chop and chopb, each held off until the other has fallen
 * The slow NOR sets the break-before-make gap, about as long as the ph1/ph2 gap.
-xca    stateb  chopb    chopn   vddd vssd  clkgen_slownor  lr=15
+xca    stateb2 chopb    chopn   vddd vssd  clkgen_slownor  lr=15
 xcb    chopn   chopm    vddd    vssd  clkgen_inv
 xco    chopm   chop     vddd    vssd  clkgen_inv  $ minimum, 20 fF of chopper gates and wire
-xcba   state   chop     chopbn  vddd vssd  clkgen_slownor  lr=15
+xcba   state2  chop     chopbn  vddd vssd  clkgen_slownor  lr=15
 xcbb   chopbn  chopbm   vddd    vssd  clkgen_inv
 xcbo   chopbm  chopb    vddd    vssd  clkgen_inv  $ minimum, 20 fF of chopper gates and wire
 

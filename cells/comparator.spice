@@ -1,7 +1,64 @@
 * ============================================================================
-* comparator.spice    StrongARM latch with SR output latch
+* comparator.spice    StrongARM latch, SR latch and bit latch
 * ============================================================================
-.subckt comparator inp inn clk out outb vddd vssd
+
+* ----------------------------------------------------------------------------
+* Gates
+* ----------------------------------------------------------------------------
+* Clocked inverter, driving y only while en is high
+.subckt comparator_tinv a y en enb vdd vss wn=0.42 wp=0.84
+xmpa  up  a    vdd  vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.15  as={0.29*wp}  ad={0.29*wp}  ps={2*(wp+0.29)}  pd={2*(wp+0.29)}
+xmpe  y   enb  up   vdd  sky130_fd_pr__pfet_01v8  w={wp}  l=0.15  as={0.29*wp}  ad={0.29*wp}  ps={2*(wp+0.29)}  pd={2*(wp+0.29)}
+xmne  y   en   dn   vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  as={0.29*wn}  ad={0.29*wn}  ps={2*(wn+0.29)}  pd={2*(wn+0.29)}
+xmna  dn  a    vss  vss  sky130_fd_pr__nfet_01v8  w={wn}  l=0.15  as={0.29*wn}  ad={0.29*wn}  ps={2*(wn+0.29)}  pd={2*(wn+0.29)}
+.ends comparator_tinv
+
+* ----------------------------------------------------------------------------
+* Bit latch
+* ----------------------------------------------------------------------------
+* Transparent while the strobe is high and ph2 and ph2d are both low. ph2d
+* only guards the rising CLK edge, where the strobe and ph2 fall together and
+* a strobe-and-not-ph2 window would open for a moment.
+.subckt comparator_bitlatch q qb strobe ph2 ph2d out outb vdd vss
+
+* window
+xwsp   strobeb  strobe  vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  as=0.24  ad=0.24  ps=2.26  pd=2.26
+xwsn   strobeb  strobe  vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xwp1   wa       strobeb vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  as=0.24  ad=0.13  ps=2.26  pd=1.15
+xwp2   wb       ph2d    wa    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  as=0.13  ad=0.13  ps=1.15  pd=1.15
+xwp3   open     ph2     wb    vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  as=0.13  ad=0.24  ps=1.15  pd=2.26
+xwn1   open     strobeb vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xwn2   open     ph2d    vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xwn3   open     ph2     vss   vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  as=0.24  ad=0.24  ps=2.26  pd=2.26  $ closes on ph2
+xwip   openb    open    vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  as=0.24  ad=0.24  ps=2.26  pd=2.26
+xwin   openb    open    vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+
+* input stage, sized to slew the loaded nodes well inside the window
+xin    qb    bit   open   openb  vdd vss  comparator_tinv  wn=0.84 wp=1.68
+xinb   q     bitb  open   openb  vdd vss  comparator_tinv  wn=0.84 wp=1.68
+
+* keepers
+xkp    bitb  bit   openb  open   vdd vss  comparator_tinv
+xkpb   bit   bitb  openb  open   vdd vss  comparator_tinv
+
+* storage loads
+* 100 fF on each node, so a flip moves far more charge than the solver's
+* tolerance and the held bit cannot slip in one step.
+xcbit   bit   vss  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
+xcbitb  bitb  vss  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
+
+* output buffers, sized for the DOUT pin
+xobp   out   bitb  vdd   vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  as=0.49  ad=0.49  ps=3.94  pd=3.94
+xobn   out   bitb  vss   vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  as=0.24  ad=0.24  ps=2.26  pd=2.26
+xoap   outb  bit   vdd   vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15  as=0.49  ad=0.49  ps=3.94  pd=3.94
+xoan   outb  bit   vss   vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  as=0.24  ad=0.24  ps=2.26  pd=2.26
+
+.ends comparator_bitlatch
+
+* ----------------------------------------------------------------------------
+* Comparator
+* ----------------------------------------------------------------------------
+.subckt comparator inp inn clk ph2 ph2d out outb vddd vssd
 
 * tail switch
 xtail  tail  clk   vssd  vssd  sky130_fd_pr__nfet_01v8      w=1     l=0.15  as=0.29  ad=0.29  ps=2.58  pd=2.58
@@ -45,11 +102,9 @@ xsqq   q     qb    qm    vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  as=0
 xsqn   q     sp    vssd  vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
 xsqm   q     qb    vssd  vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
 
-* output buffers, sized for the DOUT pin
-xobp   out   qb    vddd  vddd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  as=0.49  ad=0.49  ps=3.94  pd=3.94
-xobn   out   qb    vssd  vssd  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  as=0.24  ad=0.24  ps=2.26  pd=2.26
-xoap   outb  q     vddd  vddd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  as=0.49  ad=0.49  ps=3.94  pd=3.94
-xoan   outb  q     vssd  vssd  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  as=0.24  ad=0.24  ps=2.26  pd=2.26
+* bit latch, the only load on q and qb
+* MIM on q and qb slowed the decisions, so the storage load sits behind it.
+xbit   q     qb    clk   ph2   ph2d  out   outb  vddd  vssd  comparator_bitlatch
 
 * estimated wire load
 cw1     out    vssd   5.4f

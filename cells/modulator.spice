@@ -19,6 +19,6 @@ xint2  y1p y1n vcm vcmi y2p y2n pb pc nb nc ph1 ph1b ph1d ph1db ph2 ph2b
 
 xsum   inp inn y1p y1n y2p y2n vcm sum_p sum_n ph1d ph1db ph2 ph2b ph2d ph2db
 +      vdda vssa adder
-xcmp   sum_p sum_n latch dout doutb vddd vssd comparator
+xcmp   sum_p sum_n latch ph2 ph2d dout doutb vddd vssd comparator
 
 .ends modulator

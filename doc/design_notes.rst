@@ -1833,3 +1833,240 @@ signoff/pending with these figures.
 The first overstress deck read the parameter ``over`` inside the B
 sources' expressions, which the run refused; the pins now read it through
 the source ``vover``.
+
+11. Ripple rejection in closed loop
+===================================
+
+The PSRR rows are now read from the whole modulator in closed loop at
+u = 0 (benches/psrr.sp), with 48 settling clocks, 64 quiet clocks and one
+period of 30 mV, 250 Hz ripple on the cell from clock 112. scripts/psrr.py
+samples y1, y2, the bit and chop at the end of each ph2 and fits each
+integrator's step on u - v, the previous bit, y1, y2, chop, chop times the
+bit, the chop step (left out at fs/2, where it equals chop), a constant, a
+250 Hz pair from the ripple's start and a second pair over the quiet
+clocks, which gives the floor. A fit whose column-scaled matrix has a
+condition number of 1000 or more is refused, because its 250 Hz pair can
+then trade against the lock terms. The script also prints the lock
+(the mean of chop times the bit over the ripple), the share of each DAC
+step still unsettled at the end of ph2, the DOUT glitches and the chop
+slips. The forced-bit record of the chained integrators is kept as
+``make lock`` (benches/psrr_lock.sp). Every record in this section is
+from the extracted ota, cmfb and caparray1, with every other cell from its
+schematic, and each was run with ``signoff sim`` on a copy of the tree in
+build/ holding the cells named.
+
+11.1 Closed-loop records
+------------------------
+
+The records without mismatch (``psrr_nominal``) are listed in the table
+below, one design step a row, so that each attempt's effect can be seen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cells
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Cells of commit 7e73d91 (fs/2, first CMFB drawing)
+     - 43.5 dB, channel 40.6 dB, floor 64.4 dB, 13 slips, 6 glitches
+     - not run
+     - not run
+   * - The same with the CMFB redrawn (section 11.3)
+     - 54.5 dB, channel 49.3 dB, floor 52.7 dB, 15 slips, 4 glitches,
+       1.7 % unsettled
+     - 36.8 dB, channel 34.3 dB, floor 39.5 dB, 19 slips, 19 glitches,
+       3.3 % unsettled
+     - refused: the bits alternate purely and lock to the chop (condition
+       number 2.3e16)
+   * - Bias doubled, bit latch, divider loads, fs/2; the loads were 25 fF
+       (section 11.5)
+     - 32.5 dB, 11 slips, 0 glitches, fit condition 396
+     - 30.0 dB, floor 28.8 dB, 4 slips, 0 glitches, 3.2 % unsettled
+     - 32.4 dB, floor 61.9 dB, 1 slip, 0 glitches
+   * - The same with 100 fF loads, fs/2
+     - refused (condition 5.0e15)
+     - refused (3.9e15)
+     - refused (3.4e17)
+   * - The same at fs/8 (kept)
+     - 38.4 dB, channel 37.7 dB, floor 27.9 dB, 0 slips, 0 glitches,
+       0.64 % unsettled
+     - 30.9 dB, channel 24.1 dB, floor 16.1 dB, 0 slips, 0 glitches,
+       2.5 % unsettled
+     - 41.8 dB, channel 34.7 dB, floor 20.3 dB, 0 slips, 0 glitches,
+       0.18 % unsettled
+
+With the divider loads in place, the loop's own bits at u = 0 settle into
+the alternating limit cycle at all three corners and lock to the fs/2 chop
+(rho = 1) over the whole record, so chop times the bit is a constant and
+no fit can separate the supply's effect on the lock term from a true
+conversion. This is the lock of the forced-bit record (review D1), now
+shown by the loop itself, and the reason the clkgen divides by eight. At
+fs/8 the records neither slip nor glitch, but the fit leaves a residual of
+1 to 2 mFS on alternate clocks, whose sign follows the alignment of the
+loop's four-clock bit pattern with the eight-clock chop, and its 250 Hz
+part sets floors of 16 to 28 dB, far under the 65 dB of ``psrr_floor``. So
+the fs/8 figures above are not results. Columns tried offline on the tt
+record (chop-phase indicators, bit-transition terms, the chop step times
+y1, y2 and the bit, chop times y1 and y2, and lagged states) took the
+residual from 1.8 to about 1.5 mFS at best. The chop step times y1 and y2
+fitted about 1 % of each state, the swap share of review D8, which the
+model does not carry yet. The cause of the rest was not found.
+
+With mismatch, three samples at tt at fs/8 (``signoff sim
+signoff/ponsig.toml psrr --corner tt --samples 3``) read 24.6 to 41.5 dB
+for the first integrator and 22.9 to 38.6 dB for the channel, with floors
+of 29.0 to 36.8 dB, no slip and no glitch. The figures of the sign-off run
+are in section 2 and signoff/pending.
+
+The output chopper was not moved into the OTA in this revision. That move
+needs the OTA redrawn and extracted again, and it stays the next step for
+the PSRR rows, with the floor of the fs/8 record.
+
+11.2 Chop rate
+--------------
+
+The rate was chosen on the closed-loop PSRR record, because fs/2 gives no
+usable record at u = 0 once the divider stops slipping (section 11.1). The
+tone record at tt and the model at both rates are given in section 11.4.
+
+11.3 CMFB redrawn
+-----------------
+
+The CMFB drawing now has a metal2 sheet at VSSA over the switch rows, gate
+risers and clock buses, with a metal3 cover joined to it, the capacitors
+moved 3 um up so that every plate is more than 8 um from a clock wire, and
+each PMOS gate pad widened in metal1 so that its clock coupling matches the
+NMOS gate's. The couplings of each sense node, from the extracted netlist
+(``signoff extract`` of the drawn cell, capacitance only), are given in
+the table below in aF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - ph1 - ph1b, before
+     - ph1 - ph1b, after
+     - ph2 - ph2b, before
+     - ph2 - ph2b, after
+   * - outp, outn
+     - +5.0
+     - -0.06
+     - +6.6
+     - 0.00
+   * - cmc
+     - +2.8
+     - -0.35
+     - -1.1
+     - 0.00
+   * - topp, topn
+     - +5.9
+     - -0.25
+     - +26.2
+     - +0.26
+   * - botp, botn
+     - +6.2
+     - -0.34
+     - +12.8
+     - -0.15
+
+Every unbalance is now under 0.4 aF, against 20 aF (0.1 % of the 20 fF
+sense capacitors). The area grew from 398 to 497 um2 and the wiring
+capacitance from 67.5 to 90.0 fF, and ``cmfb_pm`` reads 87.2, 86.9 and
+86.5 degrees at tt, ss_cold and ff_hot, as before. The systematic figure
+with the drawn CMFB alone (ota and caparray1 from their schematics, cells
+of commit 7e73d91 otherwise) at ff_hot is 43.2 dB before and 45.7 dB after
+on the forced-bit record, and 37.6 dB before and 63.3 dB after on the
+closed-loop record, whose floors of 63.5 and 62.9 dB (three and four
+slips) leave the closed-loop pair a trend rather than a result.
+
+Failures met in the redraw: a single metal2 shield line between the tracks
+and the buses left about 6 aF, because the plate and riser edges still
+reached the PMOS gates, so the line became a sheet with a metal3 cover. A
+4 aF coupling from ph2b to cmc came from the capacitor bottom plates
+reaching the gate risers, which the capacitor move removed (1.2 aF was
+left at 1.5 um). Couplings measured with each gate on its own net did not
+add up to those of the joined net, so every figure above is from the
+joined netlist. The kit's PMOS couples about 4 aF less from gate to source
+and drain than the NMOS of the same size, which the pad trim corrects; the
+trim holds for this Magic extraction and must be redone if the switches
+move.
+
+11.4 Tone record and model at both rates
+----------------------------------------
+
+To be filled from the runs in progress.
+
+11.5 Bit latch, divider loads and settling
+------------------------------------------
+
+The comparator's decision now reaches the DAC and DOUT through a bit latch
+inside the comparator cell, transparent while the strobe is high and ph2
+low and holding otherwise, with 100 fF of MIM on each storage node. ph2's
+delay resistor grew from 18 to 20 um, and a new slow-rise stage puts ph2d
+after ph2 by 59 ns at tt, 495 ns at ss_cold and 12.9 ns at ff_hot, so the
+latch closes before the DAC starts by more than its setup time and
+clock-to-output delay (``bitlatch_tran``: margin 58.5, 486 and 11.8 ns).
+A decision that comes after the window leaves the held bit. Each latch node
+of the chop divider carries 100 fF of MIM.
+
+Failures met here, each with its fix:
+
+* ph2d rose 2 to 5 ns before ph2, because its path's edges are sharper than
+  those of ph2's loaded buffer. A slow-rise stage was added in front of the
+  ph2d delay.
+* A long NMOS fall resistor on the ph2d delay node slowed the node's rise
+  instead. The separate slow-rise stage replaced it.
+* With a 3 um delay resistor in that stage, the margin at ff_hot was
+  2.7 ns; 8 um gives 11.8 ns.
+* A 24 um delay resistor for ph2 has no model for the 0.42 um PMOS; 20 um
+  is the bin limit.
+* The first divider and bit latch loads were written as one 3.39 um unit
+  with mf=4. The kit's cap_mim_m3_1 scales only its mismatch by mf, so each
+  load was 25 fF, and the records still slipped (11, 4 and 1 slips, 16 in
+  ``mod_dc`` at tt), a flip moving little more charge than the tolerance.
+  Each load is now one 7 um by 7 um unit of about 100 fF, and no record
+  since has slipped.
+
+The first integrator's settling was mended in the bias cell, whose input
+diode now has two units instead of four, so every bias current doubles.
+On the cells of commit 7e73d91 with the CMFB redrawn, the share of each DAC
+step left unsettled at ss_cold went from 3.3 % to 0.002 %, and the supply
+at tt from 0.576 to 1.138 uA (``supply``), under the 1.2 uA stretch row.
+A wider output chopper (1.68 um instead of 0.42 um) was tried first and
+read 4.2 % unsettled at ss_cold, and was not kept. With the rest of this
+revision at fs/8 the same fit reads 2.5 % at ss_cold, in a record whose
+residual is the one described in section 11.1, so ``dac_settling`` is
+read from a fit that does not describe the loop well.
+
+11.6 Bootstrapped switch
+------------------------
+
+A clamped boost was tried, and the cell is unchanged. Both bootstrap rows
+use a 0.75 V input, so together they need the drive at 0.9 V over the
+boost at 1.1 V to reach 0.86 / 1.05 = 0.819, while any boost in proportion
+to VDDA gives at most 0.9 / 1.1 = 0.818, even with no spread over the
+corners. A boost set by a MIM-to-MIM ratio (Cb of 20 um by 20 um and a
+trim MIM from the gate to the bottom plate) removed the MIM corner from
+the ratio and met ``boot_gate`` and ``boot_stress`` at all seven corners
+and crossings (1.798 V worst), but left ``boot_drive`` at 0.857 V at every
+0.9 V corner, including ss_cold, a sign-off corner. Clamps tried beside it,
+all on the schematic with ``bootswitch_tran``: a thick-oxide NMOS varactor
+from the gate to the bottom plate (drive 0.21 V), the trim MIM to VSSA
+(drive 0.83 V, because it adds a term that follows the input), MOS
+varactors of other flavours (ratio 0.805 to 0.816) and an HVT PMOS clamp
+from the gate to VDDA (over-range peak 1.85 to 1.98 V, drive 0.52 V). The
+over-range peak stays at 2.15 V. A boost trim switched by a supply
+detector was not tried. ``crossings`` and ``overstress`` stay in
+signoff/pending.
+
+11.7 Sign-off label
+-------------------
+
+The sign-off table labels the modulator's rows "met on the schematic"
+because the benches also simulate cells with no layout (bias, clkgen,
+adder, comparator, chopper, switches1, int2 and bootswitch), and signoff
+says so whenever any cell of a bench has none, as its note line lists.
+The label therefore comes from the configuration, which draws only the
+first integrator's core, and not from a fault of the tool, so no 'tool:'
+row was added.

@@ -179,3 +179,108 @@ the test or run that covers it.
      - A copied MIM unit carries mf= or is repeated as its own instance.
      - A reading of every cell at this change: no MIM is copied with m=,
        every unit is its own instance.
+
+The third round reviewed the chopped, drawn core against ripple (D1 to D10).
+Its fixes and the runs that cover them are given in the table below, and
+the figures of those runs are in the design notes, section 11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The forced alternating bits of the PSRR record lock to the fs/2 chop
+       (rho = 1), so an error that differs between the chop states becomes
+       a DC input error that follows the supply (33.4 dB at ff_hot without
+       mismatch).
+     - High
+     - ``psrr`` is the whole modulator in closed loop at u = 0, regressed
+       on its own bits. The forced-bit record is kept as ``make lock``. The
+       chop rate was chosen by measurement.
+     - ``psrr``, ``psrr_channel``, ``psrr_floor`` and ``psrr_systematic``
+       on the closed-loop record. At fs/2 the loop's own bits locked
+       purely at every corner, so no fit could be made, and the clkgen now
+       divides by eight. The rows are still missed and stay in
+       signoff/pending.
+   * - D2
+     - Latch nodes of a few fF flip in one accepted step.
+     - High
+     - 100 fF of MIM on every divider latch node and on both nodes of a new
+       bit latch, which is transparent from the strobe until ph2 rises and
+       feeds both the DAC and DOUT.
+     - ``chop_slips``, ``psrr_chop_slips``, ``systematic_chop_slips``,
+       ``tone_chop_slips``, ``model_chop_slips`` and the DOUT glitch rows,
+       all at zero, and ``bitlatch_tran``.
+   * - D3
+     - The drawn CMFB's clock couplings dominate the systematic conversion.
+     - Medium
+     - The CMFB is redrawn with a VSSA sheet over the switches and clock
+       buses, the capacitors moved clear of the clock wires, and PMOS gate
+       pads trimmed so that each sense node sees equal coupling from a clock
+       and its complement.
+     - Coupling table and the systematic figure with the drawn CMFB alone,
+       before and after (design notes, section 11.3); ``cmfb_pm`` in
+       signoff/cmfb.toml.
+   * - D4
+     - 5 % of each DAC step is unsettled at the end of ph2.
+     - Medium
+     - The bias cell doubles every bias current, within the 1.2 uA stretch
+       supply row.
+     - ``dac_settling`` (``psrr_nominal.unsettled_pct``, at most 1 %), and
+       the supply rows.
+   * - D5
+     - The bootstrapped gate passes 1.8 V at a crossing.
+     - Medium
+     - A clamped boost was tried and not found; the cell is unchanged.
+     - ``crossings`` and ``overstress`` stay in signoff/pending, with the
+       attempt in the design notes, section 11.6.
+   * - D6
+     - The closed-loop fit leaves out the chop terms.
+     - High
+     - One regression on u - v, v[n-1], y1, y2, chop, chop v, the
+       chop-step column (left out at fs/2, where it equals chop), a
+       constant, a 250 Hz pair from the ripple's start and a second pair
+       before it; a fit whose scaled matrix has a condition number of
+       1000 or more is refused.
+     - tests/test_psrr.py: 7.2 mV steps, the 2.26 mFS lock term and a
+       known 250 Hz term read back within 0.5 dB at fs/2 and fs/8; a
+       pure-alternation record is refused.
+   * - D7
+     - The chop rate alone cannot reach 45 dB, and one closed-loop record is
+       a draw.
+     - High
+     - The plan's ``psrr_lock`` row was not built. The forced-bit record
+       runs as ``make lock``, outside the sign-off run, because the CPU
+       budget has no room for it.
+     - Listed in signoff/pending as ``psrr_lock``.
+   * - D8
+     - fs/8 is not budgeted in the loop.
+     - Medium
+     - The model takes the chop rate from the clkgen (``chop_clocks``), and
+       ``make chop_rate`` runs its 65,536-clock record at both rates with
+       each corner's parameters and worst offsets. The swap share is not
+       yet in the model.
+     - ``make chop_rate`` (design notes, section 11.4).
+   * - D9
+     - The CPU budget has no room for the additions.
+     - Medium
+     - The rate comparison and the lock study are make targets, and the
+       fit uses the record's existing clocks.
+     - Clean-clone CI run with its per-bench times (design notes,
+       section 2). One such run was made, not the two that the fix asks
+       for.
+   * - D10
+     - A bit latch that closes on the edge that starts the DAC lets late
+       decisions through.
+     - Low
+     - The latch closes on the rise of ph2, and a new slow-rise stage puts
+       ph2d at least 12 ns after it at ff_hot (59 ns at tt, 495 ns at
+       ss_cold).
+     - ``bitlatch_tran``, which sweeps the decision across the closing edge
+       and prints the margin, the changes outside the window and whether a
+       late decision gives the held bit.

@@ -37,6 +37,7 @@ DC_SETTLE     = 64
 DC_COUNT      = 256
 DC_START      = 4.0615e-3    # first counted sample of mod_dc.sp
 MODEL_SEED    = 1
+CHOP_CLOCKS   = 4            # clkgen divides by eight: chop swaps every fourth clock
 
 
 class BenchError(Exception):
@@ -203,6 +204,7 @@ def block_parameters(header, netlist, folder, temp_c):
         "cmp_hyst":    max(cmp_hyst, 0.0),
         "settle_time": SETTLE_TIME,
         "seed":        MODEL_SEED,
+        "chop_clocks": CHOP_CLOCKS,
     }
 
 

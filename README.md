@@ -3,8 +3,8 @@
 Ponsig is the sensing-channel ADC of an implantable cardiac pacemaker on
 SKY130. It is a single-bit, second-order, feed-forward switched-capacitor
 delta-sigma modulator whose two integrators use bulk-driven PMOS
-folded-cascode OTAs, each chopped at half the clock rate. It runs from one 1.0 V cell (0.9 to 1.1 V) over 0 to
-70 C, clocked at 16 kHz with OSR 32 for a 250 Hz band. The clock, the DAC
+folded-cascode OTAs, each chopped at an eighth of the clock rate. It runs
+from one 1.0 V cell (0.9 to 1.1 V) over 0 to 70 C, clocked at 16 kHz with OSR 32 for a 250 Hz band. The clock, the DAC
 reference pins and a 50 nA bias current come from outside the IP. The
 design adapts "A 0.8 V 816 nW Delta-Sigma Modulator for Cardiac
 Pacemakers" (H. Lee, D. Heo, J. Roh, 2008, title in translation).
@@ -14,9 +14,10 @@ Pacemakers" (H. Lee, D. Heo, J. Roh, 2008, title in translation).
 The loop is a CIFF structure with two delaying integrators, a resonator
 capacitor Cg and a passive summer in front of a StrongARM comparator.
 
-"ch" marks a chopper, which swaps its pair of lines at fs/2. Each OTA has
-one chopper at its inputs and one at its outputs, so every capacitor stays
-outside them.
+"ch" marks a chopper, which swaps its pair of lines every fourth clock
+(fs/8). Each OTA has one chopper at its inputs and one at its outputs, so
+every capacitor stays outside them. The comparator's bit reaches the DAC
+and DOUT through one bit latch, so both always carry the same bit.
 
 ```
                            +<------------------- Cg, -g y2 --------------------+
@@ -26,11 +27,15 @@ outside them.
  INP, INN +-> bootstrapped +-> ch > OTA1 > ch +-- y1 -> Cs2 +-> ch > OTA2 > ch +-+-- y2
           |   switch, Cs1        CMFB         |                   CMFB         |
           |        ^                          | c1 = 8                c2 = 8   |
-          |   VREFP or VREFN (DAC)            v                                |
-          +---------------------------> passive summer <-----------------------+
-                                              |
-                                              v
-                                    StrongARM + SR latch --> DOUT
+          |   VREFP or VREFN (DAC) <--+       v                                |
+          +---------------------------|-> passive summer <---------------------+
+                                      |       |
+                                      |       v
+                                      |  StrongARM + SR latch
+                                      |       |
+                                      |       v
+                                      +-- bit latch (open from the strobe
+                                          until ph2 rises) --> DOUT
  CLK   --> clkgen --> ph1, ph1d, ph2, ph2d, latch, chop, chopb
  IBIAS --> bias   --> pb, pc, nb, nc, VCMI
  DOUT  --> level shifter (chip's, 1.8 V) --> sinc3, decimate by 32 --> data[15:0], valid

@@ -27,10 +27,16 @@ Both integrators use the same bulk-driven PMOS folded-cascode OTA, whose
 input devices each sit in their own n-well with the gate tied to VSSA and
 the signal on the well. The wells are held at VCMI, a replica of the input
 pair's source made in the bias cell. Each OTA carries two choppers, one on
-its inputs at VCMI and one on its outputs at VCM, which swap together at
-fs/2 (8 kHz), so every capacitor stays outside them and the feedback sign
-holds in both states. A switched-capacitor CMFB sets each OTA's output
-common mode to VCM.
+its inputs at VCMI and one on its outputs at VCM, which swap together
+every fourth clock (fs/8, a 2 kHz chop frequency), so every capacitor stays
+outside them and the feedback sign holds in both states. At fs/2 the
+loop's own bits at zero input alternate in step with the chop, so any
+error that differs between the two chop states would reach the input as a
+DC error that follows the supply (design notes, section 11). A
+switched-capacitor CMFB sets each OTA's output common mode to VCM. The
+comparator's bit reaches the DAC switches and DOUT through one bit latch,
+transparent from the strobe until ph2 rises, so DOUT never changes outside
+its window and always equals the bit that the DAC uses.
 
 The block diagram is shown below. "ch" marks a chopper.
 
@@ -769,10 +775,10 @@ gates' resistance and leakage from run S and the chop timing from run B
      - tt
      - ss_cold
      - ff_hot
-   * - Chop rate
-     - 8 kHz
-     - 8 kHz
-     - 8 kHz
+   * - Chop frequency (swap every fourth clock)
+     - 2 kHz
+     - 2 kHz
+     - 2 kHz
    * - On-resistance, input chopper at VCMI
      - 292 kOhm
      - 428 kOhm
@@ -1030,7 +1036,10 @@ the differential input, per clock and in the 250 Hz band, from
 ``scripts/noise_budget.py`` on the parameter files of runs M-tt, M-ss and
 M-ff. The OTA figures are .noise estimates: ngspice .noise runs of each OTA
 in its integrator in ph2 (benches/model_ota.sp, extracted OTA), whose
-input-referred density is read at 7.9 kHz, next to the 8 kHz chop rate.
+input-referred density is read at 7.9 kHz, next to the 8 kHz chop rate of
+the revision that made these runs (commit 7e73d91, fs/2). They were not
+rerun at fs/8, where the flicker noise moves to 2 kHz, still outside the
+band but where the OTA's density is higher.
 kT/C is computed from the capacitors that benches/model_caps.sp measures.
 Sources at the first integrator's input keep 1/32 of their power in the
 band; those at the second integrator's input are divided by the first
@@ -1072,7 +1081,7 @@ estimates of a clocked circuit, not transient noise runs.
      - 16.4 uV
      - 22.0 uV
    * - Both OTAs, flicker (.noise estimate)
-     - moved to 8 kHz by the choppers
+     - moved to the chop frequency
      - outside the band
      - outside the band
      - outside the band
@@ -1250,7 +1259,7 @@ point-symmetric pattern inside a ring of dummy units, with Cg below it.
 model/ponsig_model.sv is a real-number SystemVerilog model of the
 modulator for the chip's system simulation. It clocks the difference
 equations of the loop once a clock, in full-scale units, with both
-integrators chopped at fs/2 and each OTA's raw offset stepping its output
+integrators chopped at fs/8 and each OTA's raw offset stepping its output
 at every swap, each integrator's finite DC gain, virtual-ground
 capacitance, settling and slew within ph2 and output swing, a comparator
 with offset and hysteresis, and noise drawn from a fixed seed: kT/C of
@@ -1385,8 +1394,9 @@ Figures 6 and 7 show the SNDR against level and the spectrum at -4 dBFS.
 .. figure:: images/model_spectrum.png
 
    Figure 7. Model spectrum of the -4 dBFS tone at ff_hot, 65536 clocks,
-   Blackman window, run W, drawn by ``scripts/model_sweep.py``. The line
-   at 8 kHz is the choppers' offset step.
+   Blackman window, run W, drawn by ``scripts/model_sweep.py``, at fs/2
+   on the cells of commit 7e73d91. The line at 8 kHz is the choppers'
+   offset step, which sits at 2 kHz with the fs/8 chop.
 
 11. Sinc3 decimator
 ===================
@@ -1527,12 +1537,12 @@ FOM = DR + 10 log(BW / P).
        by a power of two.
    * - Chopping
      - none
-     - both OTAs, with input and output choppers at fs/2 (8 kHz)
+     - both OTAs, with input and output choppers swapping every fourth
+       clock (fs/8)
      - The first OTA's offset is integrated like an input. Unchopped, the DC
-       mean error read 3.9 to 7.0 % FS, and chopped it reads 0.78 % FS
-       (design review, S2). Chopping at fs/8 was run only in the model, where
-       it read 52.9 dB against 54.6 dB at fs/2 at tt (design notes, section
-       8.3).
+       mean error read 3.9 to 7.0 % FS (design review, S2). At fs/2 the
+       loop's own bits at zero input lock to the chop, so fs/8 is used
+       (design notes, section 11).
    * - Input devices
      - gate biased for strong inversion, signal on the bulk (section II.2.a)
      - gate tied to VSSA, each device in its own n-well, weak inversion

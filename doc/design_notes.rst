@@ -1995,7 +1995,51 @@ move.
 11.4 Tone record and model at both rates
 ----------------------------------------
 
-To be filled from the runs in progress.
+The model's 65,536-clock record at -4 dBFS was run at both rates with each
+corner's block parameters and the worst of 30 samples' offsets
+(``scripts/model_chop_rate.py`` on the parameter files of ``signoff sim
+signoff/ponsig.toml model --corner tt,ss_cold,ff_hot``, cells of this
+revision with the fs/8 clkgen). Its figures are given in the table below.
+Peak swings are differential.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR, fs/2
+     - SNDR, fs/8
+     - Peak y1, fs/2 and fs/8
+     - Peak y2, fs/2 and fs/8
+   * - tt
+     - 53.97 dB
+     - 53.58 dB
+     - 289 and 313 mV
+     - 330 and 417 mV
+   * - ss_cold
+     - 54.66 dB
+     - 53.87 dB
+     - 282 and 304 mV
+     - 332 and 366 mV
+   * - ff_hot
+     - 52.86 dB
+     - 52.64 dB
+     - 301 and 310 mV
+     - 350 and 453 mV
+
+fs/8 costs 0.2 to 0.8 dB of model SNDR and lifts y2's peak by up to
+100 mV, because the offset square wave lasts four clocks. The model does
+not carry the swap share yet (review D8), and the crossings were not run
+at either rate. The transistor tone record at tt (``mod_tone``) read
+50.77 dB at fs/8 and 50.82 dB at fs/2, each with no glitch and no slip, so
+the tone record does not tell the rates apart. Both are well under the
+63.0 dB of the extracted core of commit d4cc689 (section 7.4), close to
+the 50 dB of ``sndr_tone_tt``. Which change of this revision costs the
+difference (the bit latch's held bits, the doubled bias or the new ph2d
+timing) was not isolated, and one 1024-clock record spreads by several dB
+with its start phase (review D8).
+
+The DC records that the model testbench simulates read no glitch and no
+slip at any of the three corners at fs/8.
 
 11.5 Bit latch, divider loads and settling
 ------------------------------------------

@@ -276,16 +276,18 @@ def count_chop_slips(waveform, vdd, period=PERIOD, path="record"):
     from the clock of the first toggle to the last whole clock. The rate is
     the median spacing of the toggles (one clock at fs/2, four at fs/8), and
     every clock whose count differs from one toggle at that rate, in the
-    phase that fits best, adds the difference.
+    phase that fits best, adds the difference. The first clock of the record
+    is left out, because the divider leaves its operating-point state there.
     """
     toggles = chop_toggles(waveform, vdd, path)
+    clock = column(waveform, "clk", path)
+    rises = crossing_times(waveform["time"], clock, 0.5 * vdd, True)
+    if rises.size > 1:
+        toggles = toggles[toggles >= rises[1]]
     if toggles.size < 3:
         raise RecordError(f"{path}: chop toggles only {toggles.size} times, "
                           f"so its rate is unknown")
     rate = max(1, int(round(float(np.median(np.diff(toggles)) / period))))
-
-    clock = column(waveform, "clk", path)
-    rises = crossing_times(waveform["time"], clock, 0.5 * vdd, True)
     rises = rises[max(int(np.searchsorted(rises, toggles[0])) - 1, 0):]
     if rises.size < 2 * rate + 1:
         raise RecordError(f"{path}: too few CLK edges after the first chop "

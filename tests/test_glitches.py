@@ -120,6 +120,13 @@ def test_extra_toggle_counts():
     assert bitstream.count_chop_slips(waveform(columns), 1.0) == 2
 
 
+def test_toggles_in_the_first_clock_are_left_out():
+    columns = transient(BITS, START)
+    rises = bitstream.crossing_times(columns[0], columns[6], 0.5, True)
+    columns = pulse_column(columns, 7, rises[0] + 1e-6, 1e-6)
+    assert bitstream.count_chop_slips(waveform(columns), 1.0) == 0
+
+
 def test_stuck_chop_fails():
     columns = transient(BITS, START)
     columns[7] = np.zeros_like(columns[7])

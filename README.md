@@ -168,6 +168,8 @@ targets run single parts and the studies of the design notes outside CI:
 | `make flow` | The sinc3 through the kit's stock OpenROAD flow on sky130hd, slow and fast corners, into build/flow |
 | `make sweep` | The model bench at the worst corner (`WORST=ff_hot`), then the model's SNDR against input level and its spectrum (doc/images) |
 | `make overstress` | The bootstrapped switch at 1.1 V with full-scale and over-range inputs |
+| `make lock` | The chained integrators with forced alternating bits, the worst lock of chop and bits, three corners with three samples |
+| `make chop_rate` | The model bench at three corners, then the model's SNDR and swing at fs/2 and fs/8 |
 | `make plots` | The OTA loop-gain and PSRR plots of the datasheet (doc/images) |
 | `make tolerance`, `make mismatch`, `make crossings` | The simulator tolerance study, 30 mismatch samples, the corner crossings |
 

@@ -190,10 +190,15 @@ Its capacitors, the bias cell, the choppers, the switches, the summer, the
 comparator, the clock generator and the bootstrapped switches are simulated
 from their schematics. Each table names its source.
 
-The runs quoted in this datasheet are listed in the table below. Runs B, S,
-C, P and O were made on the cells and benches of commit bbad0fd after
-``make extract``; this revision keeps the cells and the benches that they
-ran.
+The runs quoted in this datasheet are listed in the table below. Run CI is
+the sign-off run of this revision, whose cells double every bias current,
+add a bit latch in the comparator, load the clock generator's latch nodes
+and chop at fs/8. Runs B, S, C and O were made on the cells and benches of
+commit bbad0fd after ``make extract``, and runs M, W and the noise budget
+on those of commit 7e73d91. They were not rerun on this revision's cells,
+so the block tables of sections 5 to 7 and the model figures of section 10
+describe the earlier cells, chopped at fs/2, with half the bias current,
+and section 4 supersedes them where a row gives the same figure.
 
 .. list-table::
    :header-rows: 1
@@ -202,10 +207,7 @@ ran.
      - Command
      - What it holds
    * - CI
-     - ``signoff run signoff/ponsig.toml``, clean-clone CI of commit d4cc689,
-       whose circuits and benches this revision keeps; the clean-clone CI of
-       commit 294ed2e printed the same figures for these rows, and the same
-       model and sinc3 figures as runs M, T and F
+     - ``signoff run signoff/ponsig.toml``, clean-clone CI of commit b2a59d7
      - every row of section 4, worst figure over the corners and samples
    * - B
      - ``signoff sim signoff/ponsig.toml ota_ac cmfb_loop comparator_tran
@@ -223,9 +225,9 @@ ran.
        tt,ss_cold,ff_hot -j 1 --out build/chip``
      - supply current and start-up at each corner (section 4)
    * - P
-     - ``signoff sim signoff/ponsig.toml psrr --corner tt --samples 0 --out
-       build/plots/psrr``
-     - PSRR record of figure 1, without mismatch
+     - ``signoff sim signoff/ponsig.toml psrr_nominal --corner tt``, on the
+       cells of commit 132d5b3
+     - closed-loop PSRR record of figure 1, without mismatch
    * - O
      - ``signoff sim studies/crossings.toml overstress --corner
        ff_hot,ff_high_cold_high --at over=0,1 -j 2 --out build/overstress``
@@ -253,8 +255,8 @@ ran.
 =============================
 
 The table below gives each row of the specification and each budget row of
-the design with the worst figure over the corners, from run CI, and the
-model and sinc3 rows from runs M, T and F. Rows that are missed are marked
+the design with the worst figure over the corners, from run CI, the model and
+sinc3 rows included. Rows that are missed are marked
 so, with their figure.
 
 .. list-table::
@@ -269,7 +271,7 @@ so, with their figure.
      - Status
    * - SNDR in 250 Hz, -4 dBFS 78.125 Hz tone, 1024 clocks
      - at least 50 dB
-     - 63.0 dB
+     - 50.8 dB
      - tt
      - ``mod_tone``
      - extracted core
@@ -277,7 +279,7 @@ so, with their figure.
    * - DC mean error at +/- half scale, 256 clocks
      - at most 2 % FS
      - 0.78 % FS
-     - tt
+     - ss_cold
      - ``mod_dc``
      - extracted core
      - met
@@ -290,21 +292,21 @@ so, with their figure.
      - met
    * - Supply current, VDDA and VDDD
      - at most 2 uA
-     - 0.58 uA
+     - 1.14 uA
      - tt
      - ``supply``
      - extracted core
      - met
    * - Power-up to settled common modes and running bitstream
      - at most 2000 us
-     - 1532 us
+     - 1407 us
      - ss_cold
      - ``startup``
      - extracted core
      - met
-   * - First-integrator PSRR at 250 Hz, chopped, three mismatch samples
+   * - First-integrator PSRR at 250 Hz, closed loop at u = 0, three mismatch samples
      - at least 45 dB
-     - 22.7 dB
+     - 18.0 dB
      - ss_cold, sample 2
      - ``psrr``
      - extracted core
@@ -312,20 +314,20 @@ so, with their figure.
    * - Channel PSRR at 250 Hz, both integrators, three mismatch samples
      - at least 45 dB
      - 15.8 dB
-     - ss_cold, sample 2
+     - ss_cold, sample 3
      - ``psrr``
      - extracted core
      - missed
    * - Floor of the PSRR record, as a rejection
      - at least 65 dB
-     - 23.2 dB
-     - tt, sample 2
+     - 21.2 dB
+     - ss_cold, sample 2
      - ``psrr``
      - extracted core
      - missed
    * - First-integrator PSRR without mismatch
      - at least 45 dB
-     - 28.4 dB
+     - 30.9 dB
      - ss_cold
      - ``psrr_nominal``
      - extracted core
@@ -333,57 +335,79 @@ so, with their figure.
    * - First-integrator PSRR in AC, choppers held straight (printed for
        comparison)
      - 45 dB, not binding
-     - 65.8 dB
-     - ff_hot
+     - 64.7 dB
+     - ss_cold
      - ``psrr_ac``
      - extracted core
      - met
    * - DOUT changes outside the decision window, DC records
      - none
-     - 57
-     - ss_cold
+     - 0
+     - every corner
      - ``mod_dc``
      - extracted core
-     - missed
+     - met
    * - DOUT changes outside the decision window, tone record
      - none
-     - 12
+     - 0
      - tt
      - ``mod_tone``
      - extracted core
+     - met
+   * - Chop slips of every whole-modulator record, DOUT glitches of the
+       PSRR and model records
+     - none
+     - 0
+     - every corner and sample
+     - ``mod_dc``, ``mod_tone``, ``psrr``, ``psrr_nominal``, ``model``
+     - extracted core
+     - met
+   * - Share of each DAC step unsettled at the end of ph2, closed-loop fit
+     - at most 1 %
+     - 2.53 %
+     - ss_cold
+     - ``psrr_nominal``
+     - extracted core
      - missed
+   * - Bit latch margin to ph2d, after setup and clock-to-output delay
+     - at least 0 ns
+     - 12.2 ns
+     - ff_hot
+     - ``bitlatch_tran``
+     - schematic
+     - met
    * - OTA DC gain
      - at least 38 dB
-     - 50.1 dB
+     - 52.7 dB
      - ff_hot
      - ``ota_ac``
      - extracted core
      - met
    * - Integrator loop phase margin
      - at least 60 deg
-     - 86.2 deg
+     - 85.3 deg
      - ff_hot
      - ``ota_ac``
      - extracted core
      - met
    * - CMFB loop phase margin, both integrators, both phases
      - at least 60 deg
-     - 86.6 deg
-     - ff_hot
+     - 86.9 deg
+     - ss_cold
      - ``cmfb_loop``
      - extracted core
      - met
    * - Raw OTA offset, worst of 30 samples
      - at most 10 mV
-     - 7.2 mV
+     - 7.4 mV
      - tt, sample 26
      - ``ota_ac``
      - extracted core
      - met
    * - Input-well junction current over tail current, worst kick
      - at most 1 %
-     - 0.00090 %
-     - ss_cold, 0 C
+     - 0.0021 %
+     - ss_cold, 70 C
      - ``junction``
      - extracted core
      - met
@@ -424,7 +448,7 @@ so, with their figure.
      - met
    * - Clock non-overlap
      - at least 20 ns
-     - 36 ns
+     - 37 ns
      - ff_hot
      - ``clkgen_tran``
      - schematic
@@ -438,23 +462,23 @@ so, with their figure.
      - met
    * - Peak SNDR in 250 Hz, -4 dBFS tone, 65536 clocks
      - at least 50 dB
-     - 52.0 dB
+     - 52.6 dB
      - ff_hot
-     - ``model`` (runs M)
+     - ``model``
      - model
      - met
    * - Same, stretch at tt
      - at least 58 dB
-     - 54.6 dB
+     - 53.6 dB
      - tt
-     - ``model`` (run M-tt)
+     - ``model``
      - model
      - missed
    * - Model against transistors, DC means corrected for the end state
      - at most 2 % FS
-     - 0.285 % FS
+     - 0.326 % FS
      - ff_hot
-     - ``model`` (runs M)
+     - ``model``
      - model and extracted core
      - met
    * - Sinc3 words against a direct convolution, and unknown outputs
@@ -520,21 +544,19 @@ modulator running, and start-up is counted in whole clocks of 62.5 us.
 The 50 nA bias current and the reference currents come from outside the IP
 and are not counted in the supply current.
 
-The PSRR record without mismatch at tt (run P, extracted core) reads
-35.9 dB for the first integrator and 30.4 dB for the channel, with floors of
-75.9 dB and 61.7 dB, against 45 dB. Figure 1 shows its sampled integrator
-states. The supply ripple starts at 6.5 ms. y2 integrates y1, so it ramps
-slowly with the small DC error that y1 carries under the bench's
-alternating bits (design notes, section 4.26), and faster once the ripple
-has moved y1. The records with mismatch are limited by slips
-of the chopper's phase divider in simulation, so their floors lie under the
-65 dB that makes a figure a result.
+The PSRR record is the whole modulator in closed loop at zero input, with
+30 mV of 250 Hz ripple on the cell from 7.0 ms, fitted on its own bits.
+Without mismatch at tt (run P, extracted core) it reads 38.4 dB for the
+first integrator and 37.7 dB for the channel, against 45 dB, but its floor
+is only 27.9 dB, so the figure is not a result (design notes, section
+11.1). Figure 1 shows its sampled integrator states, with the four-clock
+bit pattern that the loop settles into at zero input.
 
 .. figure:: images/psrr_record.png
 
-   Figure 1. Two-clock means of the differential y1 and y2 in the PSRR
-   record, with the supply, run P (``psrr`` at tt without mismatch,
-   extracted core), drawn by ``scripts/plot_datasheet.py``.
+   Figure 1. Differential y1 and y2 at the end of each ph2 in the
+   closed-loop PSRR record, with the supply, run P (``psrr_nominal`` at tt,
+   extracted core, fs/8 chopping), drawn by ``scripts/plot_datasheet.py``.
 
 5. Block characteristics
 ========================
@@ -1149,27 +1171,29 @@ were rerun.
      - Extracted core
    * - Raw offset, larger of the two OTAs
      - 5.81 mV worst, sigma 1.46 mV
-     - 7.21 mV worst at tt (run CI and run B), 7.31 mV at ss_cold and
-       7.69 mV at ff_hot (run B), 30 samples each
+     - 7.36 mV worst at tt (run CI); 7.31 mV at ss_cold and 7.69 mV at
+       ff_hot with half the bias current (run B), 30 samples each
    * - DC gain, lower of the two OTAs
      - 57.7 to 59.3 dB
-     - 57.8 to 59.4 dB at tt (run CI)
+     - 52.7 to 59.0 dB over the corners, without mismatch (run CI)
    * - Loop phase margin
      - 86.7 to 87.0 deg
      - 86.3 to 86.5 deg at tt (run B)
    * - First-integrator PSRR
      - 26.1 to 67.2 dB; 15 samples under 45 dB
-     - 22.7 dB worst of 9 samples over the corners (run CI)
+     - 18.0 dB worst of 9 closed-loop samples over the corners (run CI)
    * - Channel PSRR
      - 20.3 to 57.2 dB; 24 samples under 45 dB
-     - 15.8 dB worst of 9 samples (run CI)
+     - 15.8 dB worst of 9 closed-loop samples (run CI)
    * - Floor of the PSRR record
      - 23.8 to 91.2 dB; 23 floors under 65 dB
-     - 23.2 dB worst of 9 samples (run CI)
+     - 21.2 dB worst of 9 closed-loop samples (run CI)
 
-The 30 PSRR samples were not rerun on the extracted core. The floors show
-that most PSRR records are not results, because the chopper's phase divider
-slips in simulation (design notes, section 4.26).
+The 30 PSRR samples were not rerun on the extracted core. The schematic's
+samples came from the forced-bit record, whose phase divider slipped in
+simulation (design notes, section 4.26), and the closed-loop records of
+run CI have floors under 37 dB (design notes, section 11.1), so neither
+set is a result.
 
 8.2 Crossings
 -------------
@@ -1523,7 +1547,7 @@ FOM = DR + 10 log(BW / P).
        resonator (section II.1)
      - second order, CIFF, two delaying integrators, resonator Cg and a
        passive summer
-     - With OSR 32 a second-order loop meets the 50 dB SNDR row (63.0 dB at
+     - With OSR 32 a second-order loop meets the 50 dB SNDR row (50.8 dB at
        tt, section 4) with one OTA fewer.
    * - Coefficients
      - a1, a2, a3 and g1 of its Fig. 1, whose values are not in the text
@@ -1576,18 +1600,19 @@ FOM = DR + 10 log(BW / P).
      - Same topology, with each input device in its own n-well.
    * - CMFB
      - switched capacitor, 86 deg (Table 2)
-     - switched capacitor, 20 fF, at least 86.6 deg (section 5.2)
+     - switched capacitor, 20 fF, at least 86.9 deg (section 4)
      - Same topology.
    * - SNDR, -4 dB tone at 78.125 Hz
      - 48.19 dB, measured with 64K points
-     - 63.0 dB at tt (run CI, extracted core, 1024 clocks); 54.6 dB at tt
-       and 52.0 dB at ff_hot from the model over 65536 clocks with the worst
-       mismatch sample's offsets (runs M)
+     - 50.8 dB at tt (run CI, extracted core, 1024 clocks); 53.6 dB at tt
+       and 52.6 dB at ff_hot from the model over 65536 clocks with the worst
+       mismatch sample's offsets (run CI)
      - Result. The transistor record holds 1024 clocks, and the model's
        65536, the length of the published record.
    * - Power
      - 816 nW at 0.8 V
-     - 0.58 uW at tt (run CI), 0.49 to 0.79 uW over the corners (run C)
+     - 1.14 uW at tt (run CI); 0.49 to 0.79 uW over the corners with half
+       the bias current (run C)
      - The bias and reference currents come from outside and are not
        counted.
    * - Dynamic range
@@ -1596,8 +1621,8 @@ FOM = DR + 10 log(BW / P).
      - Result, from the model's level sweep (section 10.1).
    * - FOM
      - 133.9 dB (Table 3)
-     - 144.4 dB, from the model's dynamic range at ff_hot and 0.58 uW at tt
-       (run CI)
+     - 141.4 dB, from the model's dynamic range at ff_hot (run W, earlier
+       cells) and 1.14 uW at tt (run CI)
      - The corners of the two figures differ, and Ponsig's power leaves out
        the bias and reference currents that come from outside.
    * - Core area

@@ -120,6 +120,63 @@ figures at a larger step.
 2. Sign-off run
 ===============
 
+With the closed-loop PSRR record, the bit latch, the loaded divider, the
+doubled bias and fs/8 chopping, the clean-clone ``.ci/run`` of commit
+b2a59d7 took 1 h 10 min of wall time on 8 cores and 329 CPU-minutes of
+user time (19735 s, and 88 s of system time, from ``/usr/bin/time``),
+more than twice the budget of 150 CPU-minutes. It ended in SIGNOFF OPEN
+for signoff/ponsig.toml, with only rows of signoff/pending failing, and in
+SIGNOFF PASS for the three drawn cells; the ``faults`` check took 1663 s
+of wall time. The
+modulator's benches took the times in the table below, summed over their
+runs from the start and end of each run's files; the ``faults`` check ran
+the ``model`` bench again at three corners after them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds
+   * - ``mod_dc`` (two 320-clock records a run)
+     - 6
+     - 5913
+   * - ``model``
+     - 3
+     - 3531
+   * - ``psrr`` (176 clocks, closed loop, with mismatch)
+     - 9
+     - 2917
+   * - ``mod_tone`` (1088 clocks)
+     - 1
+     - 1505
+   * - ``psrr_nominal``
+     - 3
+     - 1062
+   * - ``bitlatch_tran``
+     - 3
+     - 538
+   * - ``clkgen_tran`` (18 clocks at fs/8)
+     - 3
+     - 460
+   * - ``junction``
+     - 6
+     - 357
+   * - ``startup``
+     - 3
+     - 317
+   * - all others
+     - 48
+     - 434
+
+The whole-modulator records take about twice as long a clock as in the run
+of commit 294ed2e below (``mod_dc`` 5913 s against 3121 s). The cells
+added here (the bit latch, the divider's loads and its two extra stages at
+fs/8) and the doubled bias are the changes, and which of them costs the
+time was not measured. The 2 us maximum step of section 1 and a shorter
+``model`` bench were not tried, and a second clean-clone run, which review
+D9 asks for, was not made. The budget stays listed in signoff/pending.
+
 With the model, the sinc3 and their planted faults added, the clean-clone
 ``.ci/run`` of commit 294ed2e took 41 min 13 s of wall time on 8 cores and
 178 CPU-minutes of user time (10687 s, and 66 s of system time, from
@@ -1916,8 +1973,13 @@ model does not carry yet. The cause of the rest was not found.
 With mismatch, three samples at tt at fs/8 (``signoff sim
 signoff/ponsig.toml psrr --corner tt --samples 3``) read 24.6 to 41.5 dB
 for the first integrator and 22.9 to 38.6 dB for the channel, with floors
-of 29.0 to 36.8 dB, no slip and no glitch. The figures of the sign-off run
-are in section 2 and signoff/pending.
+of 29.0 to 36.8 dB, no slip and no glitch. The sign-off run of the
+clean-clone CI of commit b2a59d7 read 18.0 to 41.5 dB over its nine
+samples (worst at ss_cold, sample 2), 15.8 to 38.6 dB for the channel,
+floors of 21.2 to 36.8 dB, and without mismatch 30.9, 38.4 and 41.8 dB at
+ss_cold, tt and ff_hot, with no slip and no glitch in any record. These
+are the best figures at hand, and none is a result while its floor stays
+under 65 dB.
 
 The output chopper was not moved into the OTA in this revision. That move
 needs the OTA redrawn and extracted again, and it stays the next step for

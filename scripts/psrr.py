@@ -38,6 +38,23 @@ def ratio_db(ripple, error, what, path):
     return 20.0 * np.log10(ripple / error)
 
 
+def rejections(ripple, errors, floors, gain, full_scale, ripple_v, path):
+    """The PSRR figures from each integrator's 250 Hz error and floor."""
+    (error1, error2), (floor1, floor2) = errors, floors
+    return {
+        "psrr_db":          ratio_db(ripple, error1, "e1", path),
+        "psrr_channel_db":  ratio_db(ripple, error1 + error2 / gain,
+                                     "e1 + e2", path),
+        "floor_db":         ratio_db(ripple, floor1, "the e1 floor", path),
+        "channel_floor_db": ratio_db(ripple, floor1 + floor2 / gain,
+                                     "the e1 + e2 floor", path),
+        "ripple_mv":        ripple_v * 1e3,
+        "e1_250_uv":        error1 * full_scale * 1e6,
+        "e2_250_uv":        error2 * full_scale * 1e6,
+        "floor_250_uv":     floor1 * full_scale * 1e6,
+    }
+
+
 def tone_fit(values, phase):
     """Peak amplitude of the 250 Hz component, with a constant beside it."""
     matrix = np.column_stack((np.sin(phase), np.cos(phase),
@@ -156,17 +173,10 @@ def measure(name, start, periods=1, vdd=None):
     floor2 = np.hypot(fit2["quiet_sin"], fit2["quiet_cos"]) / abs(a2)
     gain = input_gain(RIPPLE_HZ)
 
+    figures = rejections(ripple, (error1, error2), (floor1, floor2), gain,
+                         full_scale, ripple_v, path)
     return {
-        "psrr_db":          ratio_db(ripple, error1, "e1", path),
-        "psrr_channel_db":  ratio_db(ripple, error1 + error2 / gain,
-                                     "e1 + e2", path),
-        "floor_db":         ratio_db(ripple, floor1, "the e1 floor", path),
-        "channel_floor_db": ratio_db(ripple, floor1 + floor2 / gain,
-                                     "the e1 + e2 floor", path),
-        "ripple_mv":        ripple_v * 1e3,
-        "e1_250_uv":        error1 * full_scale * 1e6,
-        "e2_250_uv":        error2 * full_scale * 1e6,
-        "floor_250_uv":     floor1 * full_scale * 1e6,
+        **figures,
         "lock_rho":         float(np.mean(columns["chop_bit"][ripple_on])),
         "unsettled_pct":    -100.0 * fit1["last_bit"] / a1,
         "fit_a1":           a1,

@@ -7,6 +7,7 @@ import argparse
 import numpy as np
 
 import bitstream
+import psrr
 from bitstream import PERIOD, RecordError
 from ideal_loop import A1, A2
 
@@ -33,18 +34,6 @@ def remove_pattern(error):
     """Subtract the mean two-clock pattern of the floor window."""
     pattern = np.array([error[0:WINDOW:2].mean(), error[1:WINDOW:2].mean()])
     return error - np.resize(pattern, error.size)
-
-
-def input_gain(frequency):
-    """|a1 / (1 - z^-1)|, the gain from u to y1 at the ripple frequency."""
-    return A1 / abs(1.0 - np.exp(-2j * np.pi * frequency * PERIOD))
-
-
-def ratio_db(ripple, error, what, path):
-    if not error > 0.0:
-        raise RecordError(f"{path}: {what} has no 250 Hz component at all, "
-                          f"which no simulation gives")
-    return 20.0 * np.log10(ripple / error)
 
 
 # ----------------------------------------------------------------------------
@@ -93,22 +82,12 @@ def measure(name, start, vdd=None):
                           f"clocks before {start:.6g} s")
     ripple = ripple_v / full_scale
 
-    gain = input_gain(1.0 / (WINDOW * PERIOD))
+    gain = psrr.input_gain(1.0 / (WINDOW * PERIOD))
     error1, floor1 = tone(e1[WINDOW:]), tone(e1[:WINDOW])
     error2, floor2 = tone(e2[WINDOW:]), tone(e2[:WINDOW])
 
-    return {
-        "psrr_db":          ratio_db(ripple, error1, "e1", path),
-        "psrr_channel_db":  ratio_db(ripple, error1 + error2 / gain,
-                                     "e1 + e2", path),
-        "floor_db":         ratio_db(ripple, floor1, "the e1 floor", path),
-        "channel_floor_db": ratio_db(ripple, floor1 + floor2 / gain,
-                                     "the e1 + e2 floor", path),
-        "ripple_mv":        ripple_v * 1e3,
-        "e1_250_uv":        error1 * full_scale * 1e6,
-        "e2_250_uv":        error2 * full_scale * 1e6,
-        "floor_250_uv":     floor1 * full_scale * 1e6,
-    }
+    return psrr.rejections(ripple, (error1, error2), (floor1, floor2), gain,
+                           full_scale, ripple_v, path)
 
 
 # ----------------------------------------------------------------------------

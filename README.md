@@ -46,12 +46,10 @@ and DOUT through one bit latch, so both always carry the same bit.
 The first integrator's OTA, CMFB and capacitor array are drawn (section 3),
 and every bench that holds them simulates their extracted netlists, while
 the other blocks are simulated from their schematics. The Source column
-says which. Every figure below, apart from the model and sinc3 rows, was
-made by the whole sign-off run
-`signoff run signoff/ponsig.toml` in the clean-clone CI of commit d4cc689,
-whose circuits and benches this revision keeps. The run also writes them to
-build/signoff/ponsig/spec/table.md. Rows not met, and parts not built yet,
-are listed in signoff/pending.
+says which. Every figure below was made by the whole sign-off run
+`signoff run signoff/ponsig.toml` in the clean-clone CI of commit b2a59d7.
+The run also writes them to build/signoff/ponsig/spec/table.md. Rows not
+met, and parts not built yet, are listed in signoff/pending.
 
 The table below gives each row of the specification and each budget row of
 the design, with the worst figure over the corners (tt, ss_cold at 0.9 V and
@@ -59,57 +57,57 @@ the design, with the worst figure over the corners (tt, ss_cold at 0.9 V and
 
 | Row | Limit | Worst figure | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| SNDR in 250 Hz, -4 dBFS 78.125 Hz tone, 1024 clocks | at least 50 dB | 63.0 dB | tt | mod_tone | extracted core | met |
-| OTA DC gain | at least 38 dB | 50.1 dB | ff_hot | ota_ac | extracted core | met |
-| Integrator loop phase margin | at least 60 deg | 86.2 deg | ff_hot | ota_ac | extracted core | met |
-| CMFB loop phase margin, both integrators, both phases | at least 60 deg | 86.6 deg | ff_hot | cmfb_loop | extracted core | met |
-| First-integrator PSRR at 250 Hz, chopped, three mismatch samples | at least 45 dB | 22.7 dB | ss_cold, sample 2 | psrr | extracted core | missed, pending |
-| Channel PSRR at 250 Hz, both integrators, three mismatch samples | at least 45 dB | 15.8 dB | ss_cold, sample 2 | psrr | extracted core | missed, pending |
-| Floor of the PSRR record, as a rejection | at least 65 dB | 23.2 dB | tt, sample 2 | psrr | extracted core | missed, pending |
-| First-integrator PSRR without mismatch | at least 45 dB | 28.4 dB | ss_cold | psrr_nominal | extracted core | missed, pending |
-| Raw OTA offset, worst of 30 samples | at most 10 mV | 7.2 mV | tt, sample 26 | ota_ac | extracted core | met |
-| Input-well junction current over tail current, worst kick | at most 1 % | 0.00090 % | ss_cold, 0 C | junction | extracted core | met |
-| DC mean error at +/- half scale, 256 clocks | at most 2 % FS | 0.78 % FS | tt | mod_dc | extracted core | met |
+| SNDR in 250 Hz, -4 dBFS 78.125 Hz tone, 1024 clocks | at least 50 dB | 50.8 dB | tt | mod_tone | extracted core | met |
+| OTA DC gain | at least 38 dB | 52.7 dB | ff_hot | ota_ac | extracted core | met |
+| Integrator loop phase margin | at least 60 deg | 85.3 deg | ff_hot | ota_ac | extracted core | met |
+| CMFB loop phase margin, both integrators, both phases | at least 60 deg | 86.9 deg | ss_cold | cmfb_loop | extracted core | met |
+| First-integrator PSRR at 250 Hz, closed loop at u = 0, three mismatch samples | at least 45 dB | 18.0 dB | ss_cold, sample 2 | psrr | extracted core | missed, pending |
+| Channel PSRR at 250 Hz, both integrators, three mismatch samples | at least 45 dB | 15.8 dB | ss_cold, sample 3 | psrr | extracted core | missed, pending |
+| Floor of the PSRR record, as a rejection | at least 65 dB | 21.2 dB | ss_cold, sample 2 | psrr | extracted core | missed, pending |
+| First-integrator PSRR without mismatch | at least 45 dB | 30.9 dB | ss_cold | psrr_nominal | extracted core | missed, pending |
+| Raw OTA offset, worst of 30 samples | at most 10 mV | 7.4 mV | tt, sample 26 | ota_ac | extracted core | met |
+| Input-well junction current over tail current, worst kick | at most 1 % | 0.0021 % | ss_cold, 70 C | junction | extracted core | met |
+| DC mean error at +/- half scale, 256 clocks | at most 2 % FS | 0.78 % FS | ss_cold | mod_dc | extracted core | met |
 | DC mean error with mismatch, three samples | at most 2 % FS | 0.78 % FS | tt, sample 3 | mod_dc | extracted core | met |
-| DOUT changes outside the decision window, DC records | none | 57 | ss_cold | mod_dc | extracted core | missed, pending |
-| DOUT changes outside the decision window, tone record | none | 12 | tt | mod_tone | extracted core | missed, pending |
-| Supply current, VDDA and VDDD | at most 2 uA (stretch 1.2 uA) | 0.58 uA | tt | supply | extracted core | met |
-| Power-up to settled common modes and running bitstream | at most 2000 us | 1532 us | ss_cold | startup | extracted core | met |
+| DOUT changes outside the decision window, DC records | none | 0 | every corner | mod_dc | extracted core | met |
+| DOUT changes outside the decision window, tone record | none | 0 | tt | mod_tone | extracted core | met |
+| Chop slips, every whole-modulator record, and DOUT glitches of the PSRR and model records | none | 0 | every corner and sample | mod_dc, mod_tone, psrr, psrr_nominal, model | extracted core | met |
+| Share of each DAC step unsettled at the end of ph2, closed-loop fit | at most 1 % | 2.53 % | ss_cold | psrr_nominal | extracted core | missed, pending |
+| Bit latch margin to ph2d, after setup and clock-to-output | at least 0 ns | 12.2 ns | ff_hot | bitlatch_tran | schematic | met |
+| Supply current, VDDA and VDDD | at most 2 uA (stretch 1.2 uA) | 1.14 uA | tt | supply | extracted core | met |
+| Power-up to settled common modes and running bitstream | at most 2000 us | 1407 us | ss_cold | startup | extracted core | met |
 | Peak bootstrapped gate | at most 1.8 V | 1.779 V | ff_hot | bootswitch_tran | schematic | met |
 | Largest voltage across a bootstrap device | at most 1.8 V | 1.780 V | ff_hot | bootswitch_tran | schematic | met |
 | Bootstrapped gate drive at 0.75 V input | at least 0.86 V | 0.865 V | ss_cold | bootswitch_tran | schematic | met |
 | Input sampling error at the end of ph1d | at most 0.1 % | 0.0012 % | ff_hot | bootswitch_tran | schematic | met |
 | Input switch leakage | at most 16 pA | 2.8 pA | ff_hot | bootswitch_tran | schematic | met |
-| Clock non-overlap | at least 20 ns | 36 ns | ff_hot | clkgen_tran | schematic | met |
+| Clock non-overlap | at least 20 ns | 37 ns | ff_hot | clkgen_tran | schematic | met |
 | Comparator sign at +/- 1 mV | correct | correct | every corner | comparator_tran | schematic | met |
-| Peak SNDR in 250 Hz, -4 dBFS tone, 65536 clocks | at least 50 dB | 52.0 dB | ff_hot | model | model | met |
-| Same, stretch at tt | at least 58 dB | 54.6 dB | tt | model | model | missed, pending |
-| Model against transistors, corrected DC means at +/- half scale | at most 2 % FS | 0.285 % FS | ff_hot | model | model and extracted core | met |
+| Peak SNDR in 250 Hz, -4 dBFS tone, 65536 clocks | at least 50 dB | 52.6 dB | ff_hot | model | model | met |
+| Same, stretch at tt | at least 58 dB | 53.6 dB | tt | model | model | missed, pending |
+| Model against transistors, corrected DC means at +/- half scale | at most 2 % FS | 0.326 % FS | ff_hot | model | model and extracted core | met |
 | Sinc3 output words against a direct convolution, unknown outputs after reset | none | 0 of 2752 | no corner | sinc3_sim | RTL | met |
 | Sinc3 worst slack, slow and fast Liberty corners | at least 0 ns | 0.70 ns, 0.16 ns | ss 100 C, ff -40 C | sinc3_flow | routed sky130hd | met |
 | Sinc3 routing violations | none | 0 | no corner | sinc3_flow | routed sky130hd | met |
 
-The clean-clone CI run of commit 294ed2e, which adds the model and the
-sinc3, printed the same figures for these rows and took 41 min 13 s of wall
-time on 8 cores and 178 CPU-minutes, over the budget of 150, so the budget
-stays listed in signoff/pending (design notes, section 2). The planted fault of the OTA's
-cascode gates changes only the schematic, so with the OTA drawn it is no
-longer caught and is listed in signoff/pending, while the layout's planted
-fault is caught by LVS. The design notes (section 7) set these figures
-beside those of the schematic. At the four corner crossings (section 6, on
-the schematic) three bootstrap rows are missed, and 30 mismatch samples at
-tt meet the offset row in every sample.
-
-The model and sinc3 rows come from single runs of their benches on commit
-294ed2e (`signoff sim signoff/ponsig.toml model --corner tt`, and
-`ss_cold`, `ff_hot`; `sinc3_sim`; `sinc3_flow`), listed in the Ponsig
-datasheet, section 3; its clean-clone CI printed the same figures. The model's dynamic range is 58.0 dB and its
-peak SNDR 53.2 dB at -6 dBFS at ff_hot (`make sweep`). The model's planted
-fault (a Ci2 unit left out, 35.8 to 36.3 dB of model SNDR) and the
-sinc3's (a comb with the wrong delay) are caught in that CI run; the OTA's
-cascode-gate fault is not, and stays listed. The PSRR and mismatch figures are fixed-seed samples of the kit's mismatch
-models. The unchopped AC PSRR of the first integrator is printed beside
-them (`psrr_unchopped`, 65.8 dB worst without mismatch, extracted core).
+The PSRR rows are read in closed loop at zero input on the loop's own bits,
+with the choppers swapping every fourth clock. Every floor of these records
+lies under 37 dB, so none of their figures is a result yet; the design
+notes (section 11) give the attempts and what limits the fit. The CI run's
+time is in the design notes (section 2); it is over the CPU budget of 150
+minutes, which stays listed in signoff/pending. The planted fault of the
+OTA's cascode gates changes only the schematic, so with the OTA drawn it is
+no longer caught and is listed in signoff/pending, while the layout's
+planted fault is caught by LVS, the model's (a Ci2 unit left out) by
+`sndr_model` and the sinc3's (a comb with the wrong delay) by its bench. At
+the four corner crossings (design notes, section 6, on the schematic)
+three bootstrap rows are missed, and a clamped boost was tried without
+success (design notes, section 11.6). The model's dynamic range is 58.0 dB and its peak
+SNDR 53.2 dB at -6 dBFS at ff_hot (`make sweep`, on the cells of commit
+7e73d91 at fs/2). The PSRR and mismatch figures are fixed-seed samples of
+the kit's mismatch models. The unchopped AC PSRR of the first integrator
+is printed beside them (`psrr_unchopped`, 64.7 dB worst without mismatch,
+extracted core).
 
 ![Model SNDR against level at ff_hot, from make sweep](doc/images/model_sndr_level.png)
 
@@ -121,12 +119,12 @@ writes their GDS to build/layout/. The same OTA and CMFB serve the second
 integrator. Each cell is signed off alone by its own configuration, which
 checks DRC in Magic and KLayout, LVS and one row on its extracted netlist
 at tt, ss_cold and ff_hot. The table below is from the clean-clone CI run
-of commit d4cc689.
+of commit b2a59d7.
 
 | Cell | Configuration | Area | Row on the extracted cell | Worst figure | Verdict |
 |---|---|---|---|---|---|
-| ota | signoff/ota.toml | 11894 um2 | DC gain, at least 38 dB | 50.1 dB at ff_hot | SIGNOFF PASS |
-| cmfb | signoff/cmfb.toml | 398 um2 | CMFB loop phase margin, at least 60 deg | 86.5 deg at ff_hot | SIGNOFF PASS |
+| ota | signoff/ota.toml | 11894 um2 | DC gain, at least 38 dB | 52.7 dB at ff_hot | SIGNOFF PASS |
+| cmfb | signoff/cmfb.toml | 497 um2 | CMFB loop phase margin, at least 60 deg | 86.8 deg at ff_hot | SIGNOFF PASS |
 | caparray1 | signoff/caparray1.toml | 22779 um2 | a1 = Cs1/Ci1 against 1/4, within 0.5 % | -0.0013 % at ss_cold | SIGNOFF PASS |
 
 The OTA's input pair stands in a column of six n-wells (dummy, A, B, B, A,
@@ -153,8 +151,8 @@ Two commands do all set-up:
 
 | Command | What it does |
 |---|---|
-| `make run` | Installs the Python packages, builds the layouts and the OTA's merged extraction, then runs the whole modulator at tt with the -4 dBFS tone and prints its figures (about 20 minutes of one core). |
-| `make test` | Installs the Python packages, builds the layouts and the OTA's merged extraction, runs the script tests, then runs `signoff run` whole on each configuration in signoff/ (41 minutes on 8 cores and 178 CPU-minutes in the clean-clone CI of commit 294ed2e). |
+| `make run` | Installs the Python packages, builds the layouts and the OTA's merged extraction, then runs the whole modulator at tt with the -4 dBFS tone and prints its figures (about 25 minutes of one core, 1505 s in the clean-clone CI of commit b2a59d7). |
+| `make test` | Installs the Python packages, builds the layouts and the OTA's merged extraction, runs the script tests, then runs `signoff run` whole on each configuration in signoff/ (70 minutes on 8 cores and 329 CPU-minutes in the clean-clone CI of commit b2a59d7). |
 
 `make layout` writes the GDS of the drawn cells, `make extract` adds the
 OTA's merged extraction that the modulator's benches simulate, and

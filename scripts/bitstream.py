@@ -168,23 +168,27 @@ def check_cover(time, first, last, path):
                           f"{first:.6g} s")
 
 
-def sample_bits(waveform, start, count, vdd, period=PERIOD, path="record"):
-    """Sample DOUT at start + k*period into +1 (high) and -1 (low)."""
-    time = waveform["time"]
-    dout = column(waveform, "dout", path)
-    times = sample_times(start, count, period)
-    check_cover(time, times[0], times[-1], path)
-
-    level = np.interp(times, time, dout)
+def logic_levels(waveform, name, times, vdd, path="record"):
+    """A logic vector at the given times, True where high; a level within
+    neither rail's share of VDD garbles the record."""
+    level = np.interp(times, waveform["time"], column(waveform, name, path))
     high = level >= (1.0 - RAIL_SHARE) * vdd
     low = level <= RAIL_SHARE * vdd
     bad = np.flatnonzero(~(high | low))
     if bad.size:
         k = bad[0]
-        raise RecordError(f"{path}: garbled, DOUT = {level[k]:.4g} V at "
-                          f"{times[k]:.6g} s (clock {k}) is not within "
-                          f"{RAIL_SHARE:.0%} of a rail, VDD = {vdd:g} V "
-                          f"({bad.size} such samples)")
+        raise RecordError(f"{path}: garbled, {name.upper()} = "
+                          f"{level[k]:.4g} V at {times[k]:.6g} s (clock {k}) "
+                          f"is not within {RAIL_SHARE:.0%} of a rail, "
+                          f"VDD = {vdd:g} V ({bad.size} such samples)")
+    return high
+
+
+def sample_bits(waveform, start, count, vdd, period=PERIOD, path="record"):
+    """Sample DOUT at start + k*period into +1 (high) and -1 (low)."""
+    times = sample_times(start, count, period)
+    check_cover(waveform["time"], times[0], times[-1], path)
+    high = logic_levels(waveform, "dout", times, vdd, path)
     return np.where(high, 1, -1).astype(np.int8)
 
 
@@ -300,15 +304,7 @@ def count_chop_slips(waveform, vdd, period=PERIOD, path="record"):
 
 def sample_chop(waveform, times, vdd, path="record"):
     """Chop state at the given times, +1 with chop high and -1 with it low."""
-    level = np.interp(times, waveform["time"], column(waveform, "chop", path))
-    high = level >= (1.0 - RAIL_SHARE) * vdd
-    low = level <= RAIL_SHARE * vdd
-    bad = np.flatnonzero(~(high | low))
-    if bad.size:
-        raise RecordError(f"{path}: chop = {level[bad[0]]:.4g} V at "
-                          f"{times[bad[0]]:.6g} s is not within "
-                          f"{RAIL_SHARE:.0%} of a rail")
-    return np.where(high, 1.0, -1.0)
+    return np.where(logic_levels(waveform, "chop", times, vdd, path), 1.0, -1.0)
 
 
 def read_record(name, start, count, vdd=None, period=PERIOD):

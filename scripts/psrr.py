@@ -55,6 +55,31 @@ def rejections(ripple, errors, floors, gain, full_scale, ripple_v, path):
     }
 
 
+def sample_nodes(path, times, names):
+    """The record, its named vectors at the given times, and its full scale."""
+    waveform = bitstream.read_waveform(path)
+    time = waveform["time"]
+    bitstream.check_cover(time, times[0], times[-1], path)
+    node = {key: np.interp(times, time, bitstream.column(waveform, key, path))
+            for key in names}
+    full_scale = np.mean(node["vrefp"] - node["vrefn"])
+    if not full_scale > 0.0:
+        raise RecordError(f"{path}: reference difference VREFP - VREFN is "
+                          f"{full_scale:.6g} V, not positive")
+    return waveform, node, full_scale
+
+
+def check_ripple(ripple_v, quiet_v, start, clocks, path):
+    """Refuse a record whose supply does not ripple after the start, or
+    already ripples in the clocks before it."""
+    if ripple_v < RIPPLE_MIN:
+        raise RecordError(f"{path}: supply ripple is {ripple_v * 1e3:.3g} mV "
+                          f"after {start:.6g} s, expected a 250 Hz ripple")
+    if quiet_v > QUIET_SHARE * ripple_v:
+        raise RecordError(f"{path}: supply already ripples in the {clocks} "
+                          f"clocks before {start:.6g} s")
+
+
 def tone_fit(values, phase):
     """Peak amplitude of the 250 Hz component, with a constant beside it."""
     matrix = np.column_stack((np.sin(phase), np.cos(phase),
@@ -102,18 +127,9 @@ def measure(name, start, periods=1, vdd=None):
         raise RecordError(f"ripple start {start:.6g} s leaves fewer than "
                           f"{QUIET + 1} clocks without ripple before it")
 
-    waveform = bitstream.read_waveform(path)
-    time = waveform["time"]
     clocks = QUIET + rippled
     times = first + PERIOD * np.arange(-1, clocks + 1)
-    bitstream.check_cover(time, times[0], times[-1], path)
-    node = {key: np.interp(times, time, bitstream.column(waveform, key, path))
-            for key in NODES}
-
-    full_scale = np.mean(node["vrefp"] - node["vrefn"])
-    if not full_scale > 0.0:
-        raise RecordError(f"{path}: reference difference VREFP - VREFN is "
-                          f"{full_scale:.6g} V, not positive")
+    waveform, node, full_scale = sample_nodes(path, times, NODES)
     y1 = node["y1"] / full_scale
     y2 = node["y2"] / full_scale
     u = (node["inp"] - node["inn"]) / full_scale
@@ -151,12 +167,8 @@ def measure(name, start, periods=1, vdd=None):
     # so the deck's amplitude is stated in one place only.
     supply = node["vdda"][n + 1]
     ripple_v = tone_fit(supply[ripple_on], phase[ripple_on])
-    if ripple_v < RIPPLE_MIN:
-        raise RecordError(f"{path}: supply ripple is {ripple_v * 1e3:.3g} mV "
-                          f"after {start:.6g} s, expected a 250 Hz ripple")
-    if tone_fit(supply[~ripple_on], phase[~ripple_on]) > QUIET_SHARE * ripple_v:
-        raise RecordError(f"{path}: supply already ripples in the {QUIET} "
-                          f"clocks before {start:.6g} s")
+    check_ripple(ripple_v, tone_fit(supply[~ripple_on], phase[~ripple_on]),
+                 start, QUIET, path)
     ripple = ripple_v / full_scale
 
     # Errors referred to each integrator's input, then the second one to the

@@ -12,13 +12,7 @@ from bitstream import PERIOD, RecordError
 from ideal_loop import A1, A2
 
 WINDOW = 64
-LEAD   = 1e-6
 NODES  = ("y1p", "y1n", "y2p", "y2n", "vrefp", "vrefn", "inp", "inn", "vdda")
-
-# A ripple under this is taken as a deck that never applied one
-RIPPLE_MIN = 1e-3
-# Supply tone allowed in the floor window, as a share of the ripple
-QUIET_SHARE = 0.01
 
 
 # ----------------------------------------------------------------------------
@@ -42,22 +36,13 @@ def remove_pattern(error):
 def measure(name, start, vdd=None):
     path = bitstream.run_path(name)
     vdd = bitstream.supply(vdd)
-    first = start - WINDOW * PERIOD - LEAD
+    first = start - WINDOW * PERIOD - psrr.LEAD
     if first < 0.0:
         raise RecordError(f"ripple start {start:.6g} s leaves fewer than "
                           f"{WINDOW} clocks without ripple before it")
 
-    waveform = bitstream.read_waveform(path)
-    time = waveform["time"]
     times = first + PERIOD * np.arange(2 * WINDOW + 1)
-    bitstream.check_cover(time, times[0], times[-1], path)
-    node = {key: np.interp(times, time, bitstream.column(waveform, key, path))
-            for key in NODES}
-
-    full_scale = np.mean(node["vrefp"] - node["vrefn"])
-    if not full_scale > 0.0:
-        raise RecordError(f"{path}: reference difference VREFP - VREFN is "
-                          f"{full_scale:.6g} V, not positive")
+    waveform, node, full_scale = psrr.sample_nodes(path, times, NODES)
     y1 = (node["y1p"] - node["y1n"]) / full_scale
     y2 = (node["y2p"] - node["y2n"]) / full_scale
     u = (node["inp"] - node["inn"]) / full_scale
@@ -74,12 +59,7 @@ def measure(name, start, vdd=None):
     # so the deck's amplitude is stated in one place only.
     supply = node["vdda"][:-1]
     ripple_v = tone(supply[WINDOW:])
-    if ripple_v < RIPPLE_MIN:
-        raise RecordError(f"{path}: supply ripple is {ripple_v * 1e3:.3g} mV "
-                          f"after {start:.6g} s, expected a 250 Hz ripple")
-    if tone(supply[:WINDOW]) > QUIET_SHARE * ripple_v:
-        raise RecordError(f"{path}: supply already ripples in the {WINDOW} "
-                          f"clocks before {start:.6g} s")
+    psrr.check_ripple(ripple_v, tone(supply[:WINDOW]), start, WINDOW, path)
     ripple = ripple_v / full_scale
 
     gain = psrr.input_gain(1.0 / (WINDOW * PERIOD))

@@ -126,6 +126,27 @@ def figures(stdout):
     return values
 
 
+def drop_last_lines(path, count):
+    """Truncate a written record by its last lines."""
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-count]) + "\n")
+
+
+def cut_last_line(path):
+    """Cut a written record's last line short, as an interrupted write does."""
+    lines = path.read_text().splitlines()
+    lines[-1] = lines[-1][:40]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def garble_middle_line(path):
+    """Put a non-numeric field in the middle line of a written record."""
+    lines = path.read_text().splitlines()
+    middle = len(lines) // 2
+    lines[middle] = lines[middle].replace("e-0", "x-0", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def assert_refused(result, *words):
     assert result.returncode != 0
     assert result.stdout == ""

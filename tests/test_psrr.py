@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from conftest import PERIOD, assert_refused, figures, wrdata_text
+from conftest import (PERIOD, assert_refused, cut_last_line, drop_last_lines,
+                      figures, garble_middle_line, wrdata_text)
 
 SCRIPT      = "psrr.py"
 NAMES       = ["time", "v(dout)", "v(inp)", "v(inn)", "v(vrefp)", "v(vrefn)",
@@ -228,25 +229,19 @@ def test_missing_record_fails(run_script):
 
 def test_truncated_record_fails(write_record, run_script):
     path = write_record()
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:-400]) + "\n")
+    drop_last_lines(path, 400)
     assert_refused(run(run_script), "truncated")
 
 
 def test_cut_line_fails(write_record, run_script):
     path = write_record()
-    lines = path.read_text().splitlines()
-    lines[-1] = lines[-1][:40]
-    path.write_text("\n".join(lines) + "\n")
+    cut_last_line(path)
     assert_refused(run(run_script), "truncated or garbled")
 
 
 def test_garbled_record_fails(write_record, run_script):
     path = write_record()
-    lines = path.read_text().splitlines()
-    middle = len(lines) // 2
-    lines[middle] = lines[middle].replace("e-0", "x-0", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble_middle_line(path)
     assert_refused(run(run_script), "not numeric")
 
 

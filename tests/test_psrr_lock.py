@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from conftest import PERIOD, assert_refused, figures, wrdata_text
+from conftest import (PERIOD, assert_refused, cut_last_line, drop_last_lines,
+                      figures, garble_middle_line, wrdata_text)
 
 SCRIPT      = "psrr_lock.py"
 NAMES       = ["time", "v(y1p)", "v(y1n)", "v(y2p)", "v(y2n)", "v(dout)",
@@ -195,27 +196,21 @@ def test_missing_record_fails(run_script):
 
 def test_truncated_record_fails(write_record, run_script):
     path = write_record()
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines[:-400]) + "\n")
+    drop_last_lines(path, 400)
     result = run_script(SCRIPT, "psrr_tran.txt", "--start", START)
     assert_refused(result, "truncated")
 
 
 def test_cut_line_fails(write_record, run_script):
     path = write_record()
-    lines = path.read_text().splitlines()
-    lines[-1] = lines[-1][:40]
-    path.write_text("\n".join(lines) + "\n")
+    cut_last_line(path)
     result = run_script(SCRIPT, "psrr_tran.txt", "--start", START)
     assert_refused(result, "truncated or garbled")
 
 
 def test_garbled_record_fails(write_record, run_script):
     path = write_record()
-    lines = path.read_text().splitlines()
-    middle = len(lines) // 2
-    lines[middle] = lines[middle].replace("e-0", "x-0", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble_middle_line(path)
     result = run_script(SCRIPT, "psrr_tran.txt", "--start", START)
     assert_refused(result, "not numeric")
 

@@ -2145,6 +2145,14 @@ revision at fs/8 the same fit reads 2.5 % at ss_cold, in a record whose
 residual is the one described in section 11.1, so ``dac_settling`` is
 read from a fit that does not describe the loop well.
 
+A first clean-clone CI of this revision read one chop slip in the PSRR
+record of ff_hot, sample 2, and was stopped. The record's chop crossed
+mid-rail 0.1 us after the first rising CLK edge, as the divider left its
+operating-point state, and again one clock later, after which it swapped
+every fourth clock. The slip count now leaves the record's first clock out
+(scripts/bitstream.py, with a test of its own), and that record reads no
+slip; the circuit was not changed.
+
 11.6 Bootstrapped switch
 ------------------------
 

@@ -42,20 +42,21 @@ cdout  dout  0     100f
 .control
 set num_threads=1
 
-* Every whole-modulator deck runs at the default reltol of 1e-3, because the
-* tolerance study fitted the same loop residual at 1e-3, 1e-4 and 1e-5.
-option reltol=1e-3
+* The default reltol of 1e-3 with the KLU solver and device bypass is the
+* cheapest setting whose loop residual in the tolerance study stays within
+* twice that of reltol = 1e-5.
+option reltol=1e-3 klu bypass=1
 set wr_singlescale
 set wr_vecnames
 save dout inp inn vrefp vrefn clk xmod.ph2d xmod.chop xmod.y1p xmod.y1n xmod.y2p
 +    xmod.y2n
 
-* 64 settling clocks, then 256 counted, each bit read 1 us before the next
-* rising CLK edge by the post script. y1 and y2 serve the model's testbench,
-* which runs this deck too. The raw time points are written,
-* because the decision window is checked against edges that a 1 us grid
-* would blur.
-tran 1u 20.016m 0 1u
+* 32 settling clocks (2 ms, the start-up limit), then 256 counted, each bit
+* read 1 us before the next rising CLK edge by the post script. y1 and y2
+* serve the model's testbench, which runs this deck too. The raw time points
+* are written, because the decision window is checked against edges that a
+* 1 us grid would blur.
+tran 1u 18.016m 0 1u
 let ph2d = v(xmod.ph2d)
 let chop = v(xmod.chop)
 let y1 = v(xmod.y1p) - v(xmod.y1n)
@@ -64,7 +65,7 @@ wrdata dc_pos.txt v(dout) v(inp) v(inn) v(vrefp) v(vrefn) v(clk) ph2d y1 y2 chop
 
 alter vinp dc = 0.375
 alter vinn dc = 0.625
-tran 1u 20.016m 0 1u
+tran 1u 18.016m 0 1u
 let ph2d = v(xmod.ph2d)
 let chop = v(xmod.chop)
 let y1 = v(xmod.y1p) - v(xmod.y1n)

@@ -41,9 +41,10 @@ cdout  dout  0     100f
 .control
 set num_threads=1
 
-* Every whole-modulator deck runs at the default reltol of 1e-3, because the
-* tolerance study fitted the same loop residual at 1e-3, 1e-4 and 1e-5.
-option reltol=1e-3
+* The default reltol of 1e-3 with the KLU solver and device bypass is the
+* cheapest setting whose loop residual in the tolerance study stays within
+* twice that of reltol = 1e-5.
+option reltol=1e-3 klu bypass=1
 save dout inp inn vrefp vrefn clk xmod.ph2d xmod.chop
 tran 1u 68.016m 0 1u
 let ph2d = v(xmod.ph2d)

@@ -22,9 +22,9 @@ echo "cin2_f = $&cin2"
 * ----------------------------------------------------------------------------
 * .noise estimate of the differential input noise, referred through the
 * single-sided loop probe. The thermal density is read at 7.9 kHz (index
-* 39 of ten points a decade from 1 Hz), next to the fs/2 chop rate from
-* which chopping brings it to the band, because the referred density falls
-* again above the loop bandwidth. The 1/f coefficient comes from 10 Hz.
+* 39 of ten points a decade from 1 Hz), because the referred density falls
+* again above the loop bandwidth. The 1/f coefficient comes from 10 Hz. The
+* model adds both parts and chops them at the clock generator's rate.
 noise v(o1p,o1n) vinj1p dec 10 1 100k
 setplot noise1
 let density1 = inoise_spectrum

@@ -45,7 +45,9 @@ cdout  dout  0     100f
 
 .control
 set num_threads=1
-option reltol=1e-3
+* KLU, but no device bypass, because bypass skips device updates smaller
+* than the tolerance, and the ripple's effect is made of such updates.
+option reltol=1e-3 klu
 set wr_singlescale
 set wr_vecnames
 save dout inp inn vrefp vrefn vdda clk xmod.ph2d xmod.chop xmod.y1p xmod.y1n

@@ -37,10 +37,11 @@ cdout  dout  0     100f
 .control
 set num_threads=1
 
-* Every whole-modulator deck runs at the default reltol of 1e-3, because the
-* tolerance study fitted the same loop residual at 1e-3, 1e-4 and 1e-5.
-option reltol=1e-3
-save dout xmod.y1p xmod.y1n xmod.y2p xmod.y2n
+* The default reltol of 1e-3 with the KLU solver and device bypass is the
+* cheapest setting whose loop residual in the tolerance study stays within
+* twice that of reltol = 1e-5.
+option reltol=1e-3 klu bypass=1
+save dout clk xmod.ph2d xmod.chop xmod.y1p xmod.y1n xmod.y2p xmod.y2n
 tran 1u 4m 0 1u uic
 
 * Settled: both output common modes, read at the end of every ph1, within
@@ -68,5 +69,12 @@ end
 meas tran tbit when v(dout) = 0.45 rise = 4 td = $&tcm
 let settle_us = tbit * 1e6
 echo "settle_us = $&settle_us"
+
+* Chop slips and DOUT glitches from power-up, counted by the post script
+set wr_singlescale
+set wr_vecnames
+let ph2d = v(xmod.ph2d)
+let chop = v(xmod.chop)
+wrdata startup_clock.txt v(dout) v(clk) ph2d chop
 .endc
 .end

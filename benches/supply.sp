@@ -36,10 +36,12 @@ cdout  dout  0     100f
 .control
 set num_threads=1
 
-* Every whole-modulator deck runs at the default reltol of 1e-3, because the
-* tolerance study fitted the same loop residual at 1e-3, 1e-4 and 1e-5.
-option reltol=1e-3
+* The default reltol of 1e-3 with the KLU solver and device bypass is the
+* cheapest setting whose loop residual in the tolerance study stays within
+* twice that of reltol = 1e-5.
+option reltol=1e-3 klu bypass=1
 save vdda#branch vddd#branch vbsrc#branch vrefp#branch vrefn#branch vcm#branch
++    dout clk xmod.ph2d xmod.chop
 
 * 16 clocks to settle, current averaged over the next 32
 tran 1u 3m 0 1u
@@ -60,5 +62,12 @@ echo "idda_ua = $&idda_ua"
 echo "iddd_ua = $&iddd_ua"
 echo "ibias_na = $&ibias_na"
 echo "iref_na = $&iref_na"
+
+* Chop slips and DOUT glitches, counted by the post script
+set wr_singlescale
+set wr_vecnames
+let ph2d = v(xmod.ph2d)
+let chop = v(xmod.chop)
+wrdata supply_clock.txt v(dout) v(clk) ph2d chop
 .endc
 .end

@@ -10,10 +10,12 @@
 .param ttol   = 7
 .param tmax   = 1u
 .param ctol   = 1e-14
+.param byp    = 1
 .csparam rtol = {rtol}
 .csparam ttol = {ttol}
 .csparam tmax = {tmax}
 .csparam ctol = {ctol}
+.csparam byp  = {byp}
 
 * ----------------------------------------------------------------------------
 * Supplies and references
@@ -48,7 +50,7 @@ cdout  dout  0     100f
 
 .control
 set num_threads=1
-option reltol=$&rtol trtol=$&ttol chgtol=$&ctol
+option reltol=$&rtol trtol=$&ttol chgtol=$&ctol klu bypass=$&byp
 set wr_singlescale
 set wr_vecnames
 save dout clk inp inn vrefp vrefn xmod.ph2d xmod.chop xmod.y1p xmod.y1n xmod.y2p

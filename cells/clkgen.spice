@@ -17,6 +17,24 @@ xmna  y    a  mid  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  as=0.13  ad=0.2
 xmnb  mid  b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  as=0.24  ad=0.13  ps=2.26  pd=1.15
 .ends clkgen_nand2
 
+.subckt clkgen_aoi22 a1 a2 b1 b2 y vdd vss
+xmpa1 up   a1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  as=0.24  ad=0.24  ps=2.26  pd=2.26
+xmpa2 up   a2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  as=0.24  ad=0.24  ps=2.26  pd=2.26
+xmpb1 y    b1  up   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  as=0.24  ad=0.24  ps=2.26  pd=2.26
+xmpb2 y    b2  up   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  as=0.24  ad=0.24  ps=2.26  pd=2.26
+xmna1 y    a1  na   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xmna2 na   a2  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xmnb1 y    b1  nb   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xmnb2 nb   b2  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+.ends clkgen_aoi22
+
+.subckt clkgen_nor2 a b y vdd vss
+xmpa  up   a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  as=0.24  ad=0.13  ps=2.26  pd=1.15
+xmpb  y    b  up   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  as=0.13  ad=0.24  ps=1.15  pd=2.26
+xmna  y    a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+xmnb  y    b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42  pd=1.42
+.ends clkgen_nor2
+
 * Inverter whose rising edge is slow. The pull-up runs through a long regular
 * PMOS held on by vss, which works close to threshold and sets the delay on
 * the few fF of the output node. No delay capacitor is needed, so each delay
@@ -47,20 +65,17 @@ xmna  dn   a     vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  as=0.12  ad=
 .ends clkgen_tinvsel
 
 * Toggle stage of the divider, flipping in ph1 when t was high in ph2
-.subckt clkgen_toggle t tb state stateb ph1 ph1b ph2 ph2b vdd vss
+.subckt clkgen_toggle t tb state stateb master masterb ph1 ph1b ph2 ph2b vdd
++ vss
 xdmt   stateb  master   ph2   ph2b  t   tb  vdd vss  clkgen_tinvsel
 xdmh   state   master   ph2   ph2b  tb  t   vdd vss  clkgen_tinvsel
 xdmi   master  masterb  vdd   vss   clkgen_inv
-xdmk   masterb master   ph2b  ph2   vdd vss  clkgen_tinv
 xds    master  state    ph1   ph1b  vdd vss  clkgen_tinv
-xdsi   state   stateb   vdd   vss   clkgen_inv  wn=0.42 wp=1.68  $ skewed, sets the state out of a metastable start
-xdsk   stateb  state    ph1b  ph1   vdd vss  clkgen_tinv
+xdsi   state   stateb   vdd   vss   clkgen_inv
 
-* 100 fF on each latch node, as in the first stage
+* 100 fF on each storage node, as in the first stage
 xcm    master   vss  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
-xcmb   masterb  vss  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
 xcs    state    vss  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
-xcsb   stateb   vss  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
 .ends clkgen_toggle
 
 * NOR whose rising edge is slow, with the same delay resistor as clkgen_slowrise
@@ -91,8 +106,14 @@ xo1    b1     ph1    vddd vssd  clkgen_inv  wn=1 wp=2
 xo1b   t1     ph1b   vddd vssd  clkgen_inv  wn=1 wp=2
 
 * phase 1 delayed, falling edge held back
+* In a clock that swaps chop, the rise waits until the new chopper set
+* conducts, because the integrators must drive their outputs again before
+* the sampling capacitors load them. The divider's last master holds the
+* inverse of the new chop state from ph2 on, so ph1d cannot start before
+* the swap.
 xh1    t1     h1     vddd vssd  clkgen_slowrise  lr=5
-xk1    h1     k1     vddd vssd  clkgen_inv
+xrd    masterb2  chop  master2  chopb  swapping  vddd vssd  clkgen_aoi22
+xk1    h1     swapping  k1     vddd vssd  clkgen_nor2
 xm1    k1     m1     vddd vssd  clkgen_inv
 xo1d   m1     ph1d   vddd vssd  clkgen_inv  wn=1 wp=2
 xo1db  k1     ph1db  vddd vssd  clkgen_inv  wn=1 wp=2
@@ -131,26 +152,26 @@ xl2    l1     latch  vddd vssd  clkgen_inv  wn=0.42 wp=0.84
 * first stage, master open in ph2, slave open in ph1
 * The latches are clocked by the non-overlapping phases, so the toggle loop
 * cannot race, and chop swaps early in ph1 while both integrators hold.
+* Each latch is dynamic. A keeper loop lets the solver land in the other
+* stable state in one step at a clock edge, even with 100 fF on the node,
+* while a storage node rewritten every clock holds on its MIM for half a
+* period against leakage.
 xdm    stateb  master   ph2   ph2b  vddd vssd  clkgen_tinv
 xdmi   master  masterb  vddd  vssd  clkgen_inv
-xdmk   masterb master   ph2b  ph2   vddd vssd  clkgen_tinv
 xds    master  state    ph1   ph1b  vddd vssd  clkgen_tinv
-xdsi   state   stateb   vddd  vssd  clkgen_inv  wn=0.42 wp=1.68  $ skewed, sets the state out of a metastable start
-xdsk   stateb  state    ph1b  ph1   vddd vssd  clkgen_tinv
+xdsi   state   stateb   vddd  vssd  clkgen_inv
 
-* divider loads
-* 100 fF on each latch node, so a flip moves far more charge than the
-* solver's tolerance and the divider cannot slip in one step.
+* storage loads
 xcm    master   vssd  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
-xcmb   masterb  vssd  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
 xcs    state    vssd  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
-xcsb   stateb   vssd  sky130_fd_pr__cap_mim_m3_1  w=7     l=7
 
 * second and third stages
 xcyn   state   state1   carryb  vddd vssd  clkgen_nand2
 xcy    carryb  carry    vddd    vssd  clkgen_inv
-xdv1   state   stateb   state1  stateb1  ph1 ph1b ph2 ph2b vddd vssd  clkgen_toggle
-xdv2   carry   carryb   state2  stateb2  ph1 ph1b ph2 ph2b vddd vssd  clkgen_toggle
+xdv1   state   stateb   state1  stateb1  master1  masterb1  ph1 ph1b ph2 ph2b
++      vddd vssd  clkgen_toggle
+xdv2   carry   carryb   state2  stateb2  master2  masterb2  ph1 ph1b ph2 ph2b
++      vddd vssd  clkgen_toggle
 
 * chop and chopb, each held off until the other has fallen
 * The slow NOR sets the break-before-make gap, about as long as the ph1/ph2 gap.

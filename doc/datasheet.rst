@@ -877,6 +877,15 @@ CLK. Its figures are listed in the table below.
 The clock generator draws 101 nA at ff_hot, mostly leakage at 70 C, against
 the 20 nA budgeted at tt. The supply row is still met (section 4).
 
+The chop divider is a synchronous three-bit counter of dynamic latches,
+each storage node loaded with 100 fF of MIM and rewritten every clock, so
+chop swaps every fourth clock, early in ph1, with a break-before-make gap
+between the two chopper sets. In a clock that swaps, ph1d rises only once
+the new set conducts, so that the sampling capacitors never load the
+integrator outputs while the OTAs are cut off from them. This delays ph1d
+by 0.21 us at tt, 1.58 us at ss_cold and 0.05 us at ff_hot in those clocks
+(a record of the ``clkgen_tran`` circuit with ph1d saved, schematic).
+
 6. Switches
 ===========
 

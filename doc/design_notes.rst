@@ -117,6 +117,51 @@ step is mostly set by the clock edges, so a larger maximum step saves only
 Every deck keeps 1 us, because no run has yet shown the tone, DC and PSRR
 figures at a larger step.
 
+The solver was studied next, with the tolerance bench at tt on the cells
+with ph1d held through the chop swap (section 11.8) and the keeper latches
+of the divider, the last cells before the dynamic divider (``signoff sim
+signoff/ponsig.toml tolerance --corner tt --at rtol=1e-3 --at byp=0,1``
+and ``--at rtol=1e-5 --at byp=0``). The runs are listed in the table below,
+with ngspice's own total analysis time on a machine shared with five to
+seven other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver
+     - reltol
+     - Residual (FS)
+     - CPU for 320 clocks
+   * - KLU
+     - 1e-5
+     - 2.166e-3
+     - 1580 s
+   * - KLU
+     - 1e-3
+     - 1.716e-3
+     - 347 s
+   * - KLU with device bypass
+     - 1e-3
+     - 2.310e-3
+     - 244 s
+
+Both settings at 1e-3 stay within twice the 1e-5 residual, and none of the
+runs glitched or slipped. On the earlier cells of commit 8de93cb the same
+comparison (a copy of the deck with the options written in) read 381 s for
+Sparse 1.3, the solver the decks used until then, 302 s for KLU and 233 s
+for KLU with bypass, with residuals of 4.12e-3, 4.42e-3 and 6.42e-3 FS
+against 6.52e-3 FS at 1e-5, and a 2 us step saved 1 to 5 % more. The DC,
+tone, start-up and supply records therefore run KLU with device bypass.
+The PSRR records run KLU without bypass, because bypass skips a device
+update smaller than the tolerance, and the ripple's effect on a device is
+made of such updates; no run has compared the PSRR figures with and
+without bypass. KLU on ``bitlatch_tran``, ``junction`` and
+``clkgen_tran`` saved 0 to 13 % of their time, left the junction figures
+unchanged to five digits and made ``bitlatch_tran`` read one glitch at tt
+and ss_cold (section 11.9), so the block benches keep the Sparse solver. The residual criterion does not rank the settings any
+finer, because the fit's residual is set by the loop's own terms, which is
+why the 1e-5 runs read more than the 1e-3 runs.
+
 2. Sign-off run
 ===============
 
@@ -1899,13 +1944,20 @@ u = 0 (benches/psrr.sp), with 48 settling clocks, 64 quiet clocks and one
 period of 30 mV, 250 Hz ripple on the cell from clock 112. scripts/psrr.py
 samples y1, y2, the bit and chop at the end of each ph2 and fits each
 integrator's step on u - v, the previous bit, y1, y2, chop, chop times the
-bit, the chop step (left out at fs/2, where it equals chop), a constant, a
-250 Hz pair from the ripple's start and a second pair over the quiet
-clocks, which gives the floor. A fit whose column-scaled matrix has a
-condition number of 1000 or more is refused, because its 250 Hz pair can
-then trade against the lock terms. The script also prints the lock
-(the mean of chop times the bit over the ripple), the share of each DAC
-step still unsettled at the end of ph2, the DOUT glitches and the chop
+bit, the chop step, four swap columns, a constant, a 250 Hz pair from the
+ripple's start and a second pair over the quiet clocks, which gives the
+floor. The swap columns are nonzero only on the clocks whose ph1 swaps
+chop. They hold the bit kept through the swap, that bit times the swap's
+direction, and y1 and y2, the swap share of review D8. At fs/2 the chop step
+equals chop and each swap column repeats another, so all five are left out
+there. At fs/8 a swap column that lies in the span of the others is left
+out too, because a loop locked to the chop holds the same bit through every
+swap, so its bit columns repeat the chop step, and the script prints the
+number of columns fitted. A fit whose column-scaled matrix has a condition number of 1000 or
+more is refused, because its 250 Hz pair can then trade against the lock
+terms. The script also prints the lock (the mean of chop times the bit
+over the ripple), the share of each DAC step still unsettled at the end of
+ph2, the swap's bit term as a share of a1, the DOUT glitches and the chop
 slips. The forced-bit record of the chained integrators is kept as
 ``make lock`` (benches/psrr_lock.sp). Every record in this section is
 from the extracted ota, cmfb and caparray1, with every other cell from its
@@ -1952,6 +2004,23 @@ below, one design step a row, so that each attempt's effect can be seen.
        2.5 % unsettled
      - 41.8 dB, channel 34.7 dB, floor 20.3 dB, 0 slips, 0 glitches,
        0.18 % unsettled
+   * - The same records refitted with the swap columns
+     - 34.7 dB, channel 33.5 dB, floor 33.1 dB, 0.09 % unsettled (as a
+       magnitude), swap bit term 1.5 % of a1
+     - 35.2 dB, channel 29.8 dB, floor 44.3 dB, 0.08 % unsettled, swap
+       bit term 5.7 %
+     - 41.7 dB, channel 37.0 dB, floor 41.9 dB, 0.08 % unsettled, swap
+       bit term 3.6 %
+   * - ph1d held by a NOR of chop and chopb, which let ph1d pulse before
+       the swap (section 11.8)
+     - 37.2 dB, channel 33.5 dB, floor 42.9 dB
+     - 30.3 dB, channel 24.5 dB, floor 40.5 dB
+     - 44.6 dB, channel 39.5 dB, floor 46.5 dB
+   * - ph1d held by the divider's last master (section 11.8)
+     - 77.7 dB, channel 55.6 dB, floor 82.6 dB, swap bit term 0.12 %
+     - 63.5 dB, channel 52.4 dB, floor 73.5 dB, 0.026 % unsettled, swap
+       bit term 0.04 %
+     - 66.4 dB, channel 58.2 dB, floor 53.4 dB, swap bit term 0.23 %
 
 With the divider loads in place, the loop's own bits at u = 0 settle into
 the alternating limit cycle at all three corners and lock to the fs/2 chop
@@ -1981,9 +2050,35 @@ ss_cold, tt and ff_hot, with no slip and no glitch in any record. These
 are the best figures at hand, and none is a result while its floor stays
 under 65 dB.
 
-The output chopper was not moved into the OTA in this revision. That move
-needs the OTA redrawn and extracted again, and it stays the next step for
-the PSRR rows, with the floor of the fs/8 record.
+The residual on alternate clocks was traced in this revision. Split at the
+end of ph1, the ph2 part of each step of y1 in the tt record of commit
+b2a59d7 lies within 0.8 mFS of a1 over the clocks read, and the misfit
+sits in ph1 of the clocks that swap chop, where y1 jumped by 5 to 7 mFS
+with a sign that followed the bit held through the swap. The swap columns above
+fit that jump (1.5 to 5.7 % of a1 as a bit term, and about 1 % of each
+state as the swap share), which took the y1 residual from 1.8 to 0.9 mFS at
+tt and from 4.5 to 1.3 mFS at ss_cold, and the fitted unsettled share from
+2.5 % to 0.08 % at ss_cold. The cause of the jump is given in section 11.8,
+and its fix brought the bit term under 0.3 % of a1 and every nominal
+figure above 50 dB.
+
+With mismatch, on the cells with ph1d held and the keeper latches (``signoff
+sim signoff/ponsig.toml psrr --corner tt,ss_cold,ff_hot --samples 3``,
+KLU), the nine samples read 42.3 to 70.0 dB for the first integrator and
+41.1 to 61.8 dB for the channel, with floors of 54.1 to 75.0 dB, and only
+ss_cold sample 2 under 45 dB. That record slipped, which section 11.9
+explains. With the dynamic divider the three ss_cold samples read 45.9,
+49.8 and 56.1 dB for the first integrator, 42.0, 44.8 and 45.2 dB for the
+channel, floors of 57.4 to 69.5 dB, and no slip. The channel is set by the
+second integrator at ss_cold, whose fit still carries a swap share of 4 to
+8 % of y2, and whose 250 Hz error there is 195 to 298 uV against 47 to
+152 uV for the first.
+Columns for a swap share that differs between the two directions halved
+the y2 residual of one ss_cold record, but moved the floors of the other
+records by -8 to +17 dB, so they were left out.
+
+The output chopper was also moved into the OTA, at the sources of the
+cascodes, and the OTA redrawn (section 11.10). It was not kept.
 
 11.2 Chop rate
 --------------
@@ -1991,6 +2086,10 @@ the PSRR rows, with the floor of the fs/8 record.
 The rate was chosen on the closed-loop PSRR record, because fs/2 gives no
 usable record at u = 0 once the divider stops slipping (section 11.1). The
 tone record at tt and the model at both rates are given in section 11.4.
+studies/chop_fs2.patch was brought to the dynamic divider and the held ph1d
+of sections 11.8 and 11.9, and only ``clkgen_tran`` at tt was run on it
+since. That run swaps chop 17 times in its 18 clocks, as fs/2 must, so its
+``chop_period`` and ``chop_startup`` rows, written for fs/8, read 0.
 
 11.3 CMFB redrawn
 -----------------
@@ -2103,6 +2202,14 @@ with its start phase (review D8).
 The DC records that the model testbench simulates read no glitch and no
 slip at any of the three corners at fs/8.
 
+With ph1d held through the swap and the dynamic divider (sections 11.8 and
+11.9), the tone record at tt reads 59.4 dB with no glitch and no slip
+(``signoff sim signoff/ponsig.toml mod_tone --corner tt``, KLU with
+bypass), so most of the loss came from the swap's collision with ph1d. The
+model bench at tt on the same cells reads 53.6 dB, as before, because the
+model never carried the collision, and the rest of the table above was not
+rerun.
+
 11.5 Bit latch, divider loads and settling
 ------------------------------------------
 
@@ -2140,10 +2247,14 @@ On the cells of commit 7e73d91 with the CMFB redrawn, the share of each DAC
 step left unsettled at ss_cold went from 3.3 % to 0.002 %, and the supply
 at tt from 0.576 to 1.138 uA (``supply``), under the 1.2 uA stretch row.
 A wider output chopper (1.68 um instead of 0.42 um) was tried first and
-read 4.2 % unsettled at ss_cold, and was not kept. With the rest of this
-revision at fs/8 the same fit reads 2.5 % at ss_cold, in a record whose
-residual is the one described in section 11.1, so ``dac_settling`` is
-read from a fit that does not describe the loop well.
+read 4.2 % unsettled at ss_cold, and was not kept. With the rest of that
+revision at fs/8 the same fit read 2.5 % at ss_cold, because the swap's
+jump of section 11.1 had no column and the previous bit took it up. With
+the swap columns the same record reads 0.08 %, and read straight from
+its waveform, as the move of y1 from the end of ph2 to the end of the next
+ph1 over a step, the median share over 39 clocks is 0.010 % (the clocks
+that swap read up to 7 %, which is the jump, not settling). With ph1d held
+the fit reads 0.026 % at ss_cold, without mismatch.
 
 A first clean-clone CI of this revision read one chop slip in the PSRR
 record of ff_hot, sample 2, and was stopped. The record's chop crossed
@@ -2184,3 +2295,96 @@ says so whenever any cell of a bench has none, as its note line lists.
 The label therefore comes from the configuration, which draws only the
 first integrator's core, and not from a fault of the tool, so no 'tool:'
 row was added.
+
+11.8 Chop swap held away from ph1d
+----------------------------------
+
+The divider updates chop when ph1 opens its slave latches, and the slow
+NOR gates of the chop outputs then open one chopper set and, after a
+break-before-make gap, close the other. That gap (144 ns at tt, 1.19 us at
+ss_cold and 32 ns at ff_hot in ``clkgen_tran``) began 21, 147 and 6 ns
+after ph1 rose, while ph1d rose with ph1 at every corner. So in each clock
+that swapped, the bottom plates of Cs2, Cg and the summer closed onto y1
+and y2 while both OTAs were cut off from their outputs and inputs. The
+floating virtual grounds followed the loaded outputs through Ci, and when
+the new set closed, the input wells, still at the potentials of the old
+set, shared charge with them. The error followed the bit of the previous
+clock, the states and the supply, which is the jump of section 11.1. A
+record with the OTA's internal nodes saved (ss_cold, without mismatch)
+showed the virtual-ground difference at 8 to 11 mV just before the new set
+closed, against 0.1 to 0.3 mV at the end of ph2.
+
+The rise of ph1d now waits in every clock that swaps until the new set
+conducts. The gate takes the divider's last master latch, which holds the
+inverse of the new chop state from ph2 on, so it already holds ph1d off
+when ph1 rises: an AOI22 of masterb2 with chop and master2 with chopb
+drives one input of the NOR that replaced the inverter after the ph1d
+delay stage. A first cut took a NOR of chop and chopb, which let ph1d rise
+with ph1 and fall again when the old set opened, a pulse of 30 ns at tt
+that still loaded the outputs, and its records are the NOR row of the
+table in section 11.1. A record of the ``clkgen_tran`` circuit with ph1d
+saved showed ph1d 0.21, 1.58 and 0.05 us after ph1 at tt, ss_cold and
+ff_hot in a clock that swaps, with no pulse, and unchanged in the other
+clocks. ph1d's fall, and so ph2, are not delayed.
+
+11.9 Dynamic divider latches
+----------------------------
+
+With ph1d held, the PSRR record of ss_cold sample 2 slipped its chop
+phase, 31 slips as the post script counts them after a phase shift, and 8
+with the Sparse solver. A record with the divider's nodes saved showed the
+first stage's slave node going from 0.90 to 0.05 V in one accepted step of
+175 ns as ph2 rose, with its 100 fF load, its inverse rising with it. The
+step's equations of a latch with a keeper have a second solution once the
+step is long against the regeneration time of its loop, a few ns even with
+100 fF, which is the likely way such a flip is accepted; it was not traced
+inside the solver. The loads had made the flips rarer but not impossible.
+The keepers of the four divider latches were removed. Each
+storage node is rewritten every clock and holds on its 100 fF for half a
+period, so the divider has no bistable node left, and the MIMs on the
+driven inverse nodes were removed with the keepers. The first stage's
+skewed inverter, which set a keeper loop out of a metastable start, has
+the default sizes now. ``clkgen_tran`` meets ``chop_period`` and
+``chop_startup`` at the three corners, and the three ss_cold samples of
+the PSRR record read no slip. The comparator's bit latch keeps its keeper
+and loads. Run with KLU, ``bitlatch_tran`` read one glitch at tt and at
+ss_cold, against none with the Sparse solver that it uses, so the bit latch
+carries the same risk; no whole-modulator record has shown a glitch, and
+making it dynamic as well is listed in signoff/pending.
+
+11.10 Output chopper inside the OTA
+-----------------------------------
+
+The output chopper was moved into the OTA, at the sources of the cascodes:
+NMOS switches of 0.84/0.15 um between the folding nodes and the NMOS
+cascodes, PMOS switches of 0.84/0.35 um between the output sources and the
+PMOS cascodes, both sets conducting through the chop gap so that the
+cascode currents never stop. The OTA was redrawn with the eight switches
+and two inverters beside the cascode rows (12,634 um2 against 11,894 um2)
+and passed ``signoff run signoff/ota.toml`` (58.9, 58.9 and 50.5 dB at tt,
+ss_cold and ff_hot). The change is kept as studies/ota_chopper_inside.patch
+for a copy of the tree, followed by ``make extract``.
+
+Before ph1d was held, the nominal record at tt read 27.1 dB, channel
+25.2 dB, floor 33.5 dB, against 38.4, 37.7 and 27.9 dB with the chopper
+outside, and 22.4 dB with the OTA's schematic. With ph1d held and the
+dynamic divider it read 79.4 dB and 76.1 dB for the first integrator at
+tt and ff_hot, but 52.0 and 46.4 dB for the channel, with 183 and 355 uV
+of 250 Hz error in the second integrator against 117 and 57 uV with the
+chopper outside and ph1d held (keeper divider, Sparse solver), and at
+ss_cold the loop's bits locked purely, so no fit
+could be made (condition number 6.4e16). The chopper therefore stays
+outside the OTA. The CMFB's power-up transient in ``cmfb_loop`` needed a
+1e15 Ohm shunt on every node with the chopped OTA, because its nodes
+floated between off switches before the bias came up.
+
+11.11 Start-up and supply records
+---------------------------------
+
+The start-up and supply records now print chop slips and DOUT glitches.
+From power-up with every node at zero, the start-up record at tt showed
+one extra chop toggle in the second clock and one DOUT change after the
+window in the first clock, as the divider and bit latch left their
+initial states. DOUT is specified from the end of start-up, so both
+counts of that record begin at 2 ms, the start-up limit, and read zero at
+tt. The supply record at tt reads zero from its first clock.

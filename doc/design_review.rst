@@ -210,12 +210,16 @@ the figures of those runs are in the design notes, section 11.
    * - D2
      - Latch nodes of a few fF flip in one accepted step.
      - High
-     - 100 fF of MIM on every divider latch node and on both nodes of a new
-       bit latch, which is transparent from the strobe until ph2 rises and
-       feeds both the DAC and DOUT.
+     - 100 fF of MIM on both nodes of a new bit latch, which is
+       transparent from the strobe until ph2 rises and feeds both the DAC
+       and DOUT. The divider's latches first got the same loads, and one
+       still flipped in a PSRR record at ss_cold, so they are now dynamic,
+       each storage node rewritten every clock and held on 100 fF, with no
+       keeper loop left to flip.
      - ``chop_slips``, ``psrr_chop_slips``, ``systematic_chop_slips``,
-       ``tone_chop_slips``, ``model_chop_slips`` and the DOUT glitch rows,
-       all at zero, and ``bitlatch_tran``.
+       ``tone_chop_slips``, ``model_chop_slips``, ``startup_chop_slips``,
+       ``supply_chop_slips`` and the DOUT glitch rows, all at zero, and
+       ``bitlatch_tran``.
    * - D3
      - The drawn CMFB's clock couplings dominate the systematic conversion.
      - Medium
@@ -230,7 +234,8 @@ the figures of those runs are in the design notes, section 11.
      - 5 % of each DAC step is unsettled at the end of ph2.
      - Medium
      - The bias cell doubles every bias current, within the 1.2 uA stretch
-       supply row.
+       supply row. The fit's unsettled share had also taken up the swap's
+       jump, which the swap columns of D6 now carry.
      - ``dac_settling`` (``psrr_nominal.unsettled_pct``, at most 1 %), and
        the supply rows.
    * - D5
@@ -243,13 +248,16 @@ the figures of those runs are in the design notes, section 11.
      - The closed-loop fit leaves out the chop terms.
      - High
      - One regression on u - v, v[n-1], y1, y2, chop, chop v, the
-       chop-step column (left out at fs/2, where it equals chop), a
-       constant, a 250 Hz pair from the ripple's start and a second pair
-       before it; a fit whose scaled matrix has a condition number of
-       1000 or more is refused.
+       chop-step column, the swap columns (the held bit, the held bit times
+       the swap's direction, y1 and y2 on the clocks that swap; all left
+       out at fs/2, and any that repeats the others left out at fs/8), a
+       constant, a 250 Hz pair from the ripple's start and
+       a second pair before it; a fit whose scaled matrix has a condition
+       number of 1000 or more is refused.
      - tests/test_psrr.py: 7.2 mV steps, the 2.26 mFS lock term and a
-       known 250 Hz term read back within 0.5 dB at fs/2 and fs/8; a
-       pure-alternation record is refused.
+       known 250 Hz term read back within 0.5 dB at fs/2 and fs/8, and
+       with swap terms of the fitted size at fs/8; a pure-alternation
+       record is refused.
    * - D7
      - The chop rate alone cannot reach 45 dB, and one closed-loop record is
        a draw.

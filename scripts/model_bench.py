@@ -33,9 +33,9 @@ SAMPLES       = 30
 SETTLE_TIME   = 31.0e-6      # ph2 less the non-overlap and the delayed edge
 TONE_CLOCKS   = 65536
 TONE_SETTLE   = 512
-DC_SETTLE     = 64
+DC_SETTLE     = 32
 DC_COUNT      = 256
-DC_START      = 4.0615e-3    # first counted sample of mod_dc.sp
+DC_START      = 2.0615e-3    # first counted sample of mod_dc.sp
 MODEL_SEED    = 1
 CHOP_CLOCKS   = 4            # clkgen divides by eight: chop swaps every fourth clock
 

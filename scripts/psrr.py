@@ -88,6 +88,19 @@ def tone_fit(values, phase):
     return float(np.hypot(coefficients[0], coefficients[1]))
 
 
+def repeats(columns, name):
+    """True when a column lies in the span of the other columns."""
+    others = np.column_stack([values for other, values in columns.items()
+                              if other != name])
+    others = others / np.linalg.norm(others, axis=0)
+    column = columns[name]
+    norm = np.linalg.norm(column)
+    if norm == 0.0:
+        return True
+    fit = np.linalg.lstsq(others, column / norm, rcond=None)[0]
+    return np.linalg.norm(others @ fit - column / norm) < 1e-9
+
+
 def regression(columns, targets, path):
     """Least squares of each target on the named columns.
 
@@ -141,8 +154,12 @@ def measure(name, start, periods=1, vdd=None):
     chop = bitstream.sample_chop(waveform, times, vdd, path)
 
     n = np.arange(1, clocks + 1)
+    swap = (chop[n + 1] != chop[n]).astype(float)
     phase = 2.0 * np.pi * RIPPLE_HZ * (times[n + 1] - start)
     ripple_on = n > QUIET
+    # At each swap an integrator steps by a share of its own state, from the
+    # output chopper's charge, and by a charge that follows the bit held
+    # through the swap and differs between the two directions.
     columns = {
         "input":      u[n] - v[n + 1],
         "last_bit":   v[n],
@@ -151,15 +168,30 @@ def measure(name, start, periods=1, vdd=None):
         "chop":       chop[n + 1],
         "chop_bit":   chop[n + 1] * v[n + 1],
         "chop_step":  0.5 * (chop[n + 1] - chop[n]),
+        "swap_bit":   swap * v[n],
+        "swap_turn":  0.5 * (chop[n + 1] - chop[n]) * v[n],
+        "swap_y1":    swap * y1[n],
+        "swap_y2":    swap * y2[n],
         "constant":   np.ones(clocks),
         "ripple_sin": np.where(ripple_on, np.sin(phase), 0.0),
         "ripple_cos": np.where(ripple_on, np.cos(phase), 0.0),
         "quiet_sin":  np.where(ripple_on, 0.0, np.sin(phase)),
         "quiet_cos":  np.where(ripple_on, 0.0, np.cos(phase)),
     }
-    # At fs/2 every clock swaps, so the step column is chop itself.
-    if np.array_equal(columns["chop_step"], columns["chop"]):
-        del columns["chop_step"]
+    # At fs/2 every clock swaps, so the step column is chop itself and the
+    # swap columns repeat the last bit, the states and chop times the last
+    # bit, so the swap terms are not separable from them.
+    if swap.all():
+        for name in ("chop_step", "swap_bit", "swap_turn", "swap_y1",
+                     "swap_y2"):
+            del columns[name]
+
+    # A loop locked to the chop holds the same bit through every swap, and
+    # the swap's bit columns then repeat the chop step exactly. Such a
+    # column adds nothing to the fit, so it is left out.
+    for name in ("swap_bit", "swap_turn", "swap_y1", "swap_y2"):
+        if name in columns and repeats(columns, name):
+            del columns[name]
     (fit1, fit2), condition = regression(
         columns, [y1[n + 1] - y1[n], y2[n + 1] - y2[n]], path)
 
@@ -191,8 +223,11 @@ def measure(name, start, periods=1, vdd=None):
         **figures,
         "lock_rho":         float(np.mean(columns["chop_bit"][ripple_on])),
         "unsettled_pct":    -100.0 * fit1["last_bit"] / a1,
+        **({"swap_bit_pct": 100.0 * fit1["swap_bit"] / a1}
+           if "swap_bit" in fit1 else {}),
         "fit_a1":           a1,
         "fit_condition":    condition,
+        "fit_columns":      len(columns),
         "dout_glitches":    bitstream.count_glitches(waveform, vdd, path),
         "chop_slips":       bitstream.count_chop_slips(waveform, vdd, PERIOD,
                                                        path),

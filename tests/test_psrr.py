@@ -44,28 +44,37 @@ def clock_tone(amplitude, clocks, phase):
     return tone
 
 
-def loop(error1, error2, chop, unsettled, dither, alternate):
+def loop(error1, error2, chop, unsettled, dither, alternate, swap=(0, 0, 0)):
     """The chopped loop clocked by hand.
 
     Each OTA's raw offset steps its output by 2 k Vos at every swap, a lock
     term follows chop times the bit, and the share of each DAC step left
-    unsettled lands in the next clock."""
+    unsettled lands in the next clock. At each swap both integrators also
+    step by a share of their sampled state, and the first by a charge that
+    follows the held bit, different in the two directions."""
+    swap_bit, swap_turn, swap_share = swap
     x1, x2 = np.zeros(CLOCKS + 1), np.zeros(CLOCKS + 1)
     out1, out2 = np.zeros(CLOCKS), np.zeros(CLOCKS)
     v = np.zeros(CLOCKS)
     last = 1.0
     for m in range(CLOCKS):
-        out1[m] = x1[m] + K * OFFSET * chop[m]
-        out2[m] = x2[m] + K * OFFSET * chop[m]
+        jump1 = jump2 = 0.0
+        if m > 0 and chop[m] != chop[m - 1]:
+            turn = 0.5 * (chop[m] - chop[m - 1])
+            jump1 = ((swap_bit + swap_turn * turn) * last
+                     - swap_share * (x1[m] + K * OFFSET * chop[m - 1]))
+            jump2 = -swap_share * (x2[m] + K * OFFSET * chop[m - 1])
+        out1[m] = x1[m] + jump1 + K * OFFSET * chop[m]
+        out2[m] = x2[m] + jump2 + K * OFFSET * chop[m]
         if alternate:
             v[m] = 1.0 if m % 2 == 0 else -1.0
         else:
             decision = 8 * out1[m] + 7.97 * out2[m] + dither[m]
             v[m] = 1.0 if decision >= 0.0 else -1.0
-        x1[m + 1] = (x1[m] - A1 * (1 - unsettled) * v[m]
+        x1[m + 1] = (x1[m] + jump1 - A1 * (1 - unsettled) * v[m]
                      - A1 * unsettled * last - G * out2[m]
                      + A1 * error1[m] + LOCK * chop[m] * v[m])
-        x2[m + 1] = x2[m] + A2 * (out1[m] + error2[m])
+        x2[m + 1] = x2[m] + jump2 + A2 * (out1[m] + error2[m])
         last = v[m]
     end1 = x1[1:] + K * OFFSET * chop
     end2 = x2[1:] + K * OFFSET * chop
@@ -74,7 +83,7 @@ def loop(error1, error2, chop, unsettled, dither, alternate):
 
 def make_record(error1=3.37e-4, error2=5e-4, floor1=3e-6, floor2=1e-5,
                 ripple=0.03, ripple_clock=START_CLOCK, chop_clocks=1,
-                unsettled=0.0, alternate=False, seed=7):
+                unsettled=0.0, alternate=False, swap=(0, 0, 0), seed=7):
     rng = np.random.default_rng(seed)
     m = np.arange(CLOCKS)
     quiet = m[(m >= START_CLOCK - 64) & (m < START_CLOCK)]
@@ -83,7 +92,8 @@ def make_record(error1=3.37e-4, error2=5e-4, floor1=3e-6, floor2=1e-5,
     e2 = (clock_tone(floor2, quiet, -0.7) + clock_tone(error2, rippled, 2.0))
     chop = np.where((m // chop_clocks) % 2 == 0, 1.0, -1.0)
     out1, out2, end1, end2, v = loop(e1, e2, chop, unsettled,
-                                     rng.normal(0.0, 0.3, CLOCKS), alternate)
+                                     rng.normal(0.0, 0.3, CLOCKS), alternate,
+                                     swap)
 
     # y1 and y2 take their ph1 levels after the swap, 0.3 us into the clock,
     # and their end levels 2 us into ph2. DOUT changes 100 ns after the
@@ -195,6 +205,22 @@ def test_unsettled_share_is_read(write_record, run_script):
     assert values["psrr_db"] == pytest.approx(45.0, abs=0.5)
 
 
+def test_swap_terms_are_fitted(write_record, run_script):
+    # Sizes of the fitted swap terms of the extracted core at ss_cold
+    write_record(chop_clocks=4, unsettled=0.005, swap=(-0.0124, -0.0024, 0.01))
+    result = run(run_script)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["unsettled_pct"] == pytest.approx(0.5, abs=0.2)
+    assert values["swap_bit_pct"] == pytest.approx(-100 * 0.0124 / A1,
+                                                   abs=0.2)
+    assert values["psrr_db"] == pytest.approx(45.0, abs=0.5)
+    assert values["psrr_channel_db"] == pytest.approx(
+        expected_db(0.03, 3.37e-4 + 5e-4 / GAIN), abs=0.5)
+    assert values["floor_db"] == pytest.approx(expected_db(0.03, 3e-6),
+                                               abs=0.5)
+
+
 @pytest.mark.parametrize("ripple", [0.02, 0.05])
 def test_ripple_is_read_from_the_record(write_record, run_script, ripple):
     write_record(ripple=ripple)
@@ -268,3 +294,18 @@ def test_missing_supply_fails(write_record, run_script):
     write_record()
     result = run_script(SCRIPT, "psrr_tran.txt", "--start", START, vdd=None)
     assert_refused(result, "SIGNOFF_VDD")
+
+
+# ----------------------------------------------------------------------------
+# Swap columns
+# ----------------------------------------------------------------------------
+def test_swap_column_that_repeats_the_chop_step_is_dropped():
+    import psrr
+    rng = np.random.default_rng(3)
+    swap = (np.arange(64) % 4 == 0).astype(float)
+    step = swap * np.where(np.arange(64) % 8 == 0, 1.0, -1.0)
+    columns = {"chop_step": step, "constant": np.ones(64),
+               "y1": rng.normal(size=64),
+               "swap_turn": -step, "swap_y1": swap * rng.normal(size=64)}
+    assert psrr.repeats(columns, "swap_turn")
+    assert not psrr.repeats(columns, "swap_y1")

@@ -192,8 +192,9 @@ from their schematics. Each table names its source.
 
 The runs quoted in this datasheet are listed in the table below. Run CI is
 the sign-off run of this revision, whose cells double every bias current,
-add a bit latch in the comparator, load the clock generator's latch nodes
-and chop at fs/8. Runs B, S, C and O were made on the cells and benches of
+add a bit latch in the comparator, divide the chop by eight with dynamic
+latches and hold ph1d in each clock that swaps until the new chopper set
+conducts. Runs B, S and O were made on the cells and benches of
 commit bbad0fd after ``make extract``, and runs M, W and the noise budget
 on those of commit 7e73d91. They were not rerun on this revision's cells,
 so the block tables of sections 5 to 7 and the model figures of section 10
@@ -207,7 +208,7 @@ and section 4 supersedes them where a row gives the same figure.
      - Command
      - What it holds
    * - CI
-     - ``signoff run signoff/ponsig.toml``, clean-clone CI of commit b2a59d7
+     - ``signoff run signoff/ponsig.toml``, clean-clone CI of commit 3edede1
      - every row of section 4, worst figure over the corners and samples
    * - B
      - ``signoff sim signoff/ponsig.toml ota_ac cmfb_loop comparator_tran
@@ -220,13 +221,8 @@ and section 4 supersedes them where a row gives the same figure.
        tt,ss_cold,ff_hot -j 2 --out build/switches``
      - switch table of section 6 (schematic devices, bias cell for VCMI and
        nb)
-   * - C
-     - ``signoff sim signoff/ponsig.toml supply startup --corner
-       tt,ss_cold,ff_hot -j 1 --out build/chip``
-     - supply current and start-up at each corner (section 4)
    * - P
-     - ``signoff sim signoff/ponsig.toml psrr_nominal --corner tt``, on the
-       cells of commit 132d5b3
+     - ``psrr_nominal`` at tt in run CI
      - closed-loop PSRR record of figure 1, without mismatch
    * - O
      - ``signoff sim studies/crossings.toml overstress --corner
@@ -271,22 +267,22 @@ so, with their figure.
      - Status
    * - SNDR in 250 Hz, -4 dBFS 78.125 Hz tone, 1024 clocks
      - at least 50 dB
-     - 50.8 dB
+     - 59.4 dB
      - tt
      - ``mod_tone``
      - extracted core
      - met
    * - DC mean error at +/- half scale, 256 clocks
      - at most 2 % FS
-     - 0.78 % FS
+     - 0.0004 % FS
      - ss_cold
      - ``mod_dc``
      - extracted core
      - met
    * - DC mean error with mismatch, three samples
      - at most 2 % FS
-     - 0.78 % FS
-     - tt, sample 3
+     - 0.0003 % FS
+     - tt, sample 2
      - ``mod_dc``
      - extracted core
      - met
@@ -299,39 +295,39 @@ so, with their figure.
      - met
    * - Power-up to settled common modes and running bitstream
      - at most 2000 us
-     - 1407 us
-     - ss_cold
+     - 1469 us
+     - tt
      - ``startup``
      - extracted core
      - met
    * - First-integrator PSRR at 250 Hz, closed loop at u = 0, three mismatch samples
      - at least 45 dB
-     - 18.0 dB
-     - ss_cold, sample 2
+     - 45.9 dB
+     - ss_cold, sample 3
      - ``psrr``
      - extracted core
-     - missed
+     - met
    * - Channel PSRR at 250 Hz, both integrators, three mismatch samples
      - at least 45 dB
-     - 15.8 dB
-     - ss_cold, sample 3
+     - 37.9 dB
+     - ff_hot, sample 2
      - ``psrr``
      - extracted core
      - missed
    * - Floor of the PSRR record, as a rejection
      - at least 65 dB
-     - 21.2 dB
+     - 57.4 dB
      - ss_cold, sample 2
      - ``psrr``
      - extracted core
      - missed
    * - First-integrator PSRR without mismatch
      - at least 45 dB
-     - 30.9 dB
+     - 55.4 dB
      - ss_cold
      - ``psrr_nominal``
      - extracted core
-     - missed
+     - met
    * - First-integrator PSRR in AC, choppers held straight (printed for
        comparison)
      - 45 dB, not binding
@@ -355,23 +351,24 @@ so, with their figure.
      - extracted core
      - met
    * - Chop slips of every whole-modulator record, DOUT glitches of the
-       PSRR and model records
+       PSRR, model, start-up and supply records
      - none
      - 0
      - every corner and sample
-     - ``mod_dc``, ``mod_tone``, ``psrr``, ``psrr_nominal``, ``model``
+     - ``mod_dc``, ``mod_tone``, ``psrr``, ``psrr_nominal``, ``model``,
+       ``startup``, ``supply``
      - extracted core
      - met
    * - Share of each DAC step unsettled at the end of ph2, closed-loop fit
      - at most 1 %
-     - 2.53 %
+     - 0.80 %
      - ss_cold
      - ``psrr_nominal``
      - extracted core
-     - missed
+     - met
    * - Bit latch margin to ph2d, after setup and clock-to-output delay
      - at least 0 ns
-     - 12.2 ns
+     - 11.6 ns
      - ff_hot
      - ``bitlatch_tran``
      - schematic
@@ -448,7 +445,7 @@ so, with their figure.
      - met
    * - Clock non-overlap
      - at least 20 ns
-     - 37 ns
+     - 35 ns
      - ff_hot
      - ``clkgen_tran``
      - schematic
@@ -476,8 +473,8 @@ so, with their figure.
      - missed
    * - Model against transistors, DC means corrected for the end state
      - at most 2 % FS
-     - 0.326 % FS
-     - ff_hot
+     - 0.122 % FS
+     - ss_cold
      - ``model``
      - model and extracted core
      - met
@@ -506,7 +503,7 @@ so, with their figure.
 
 The specification holds the supply current at tt only. The supply current
 and the start-up time at each corner are given in the table below, from
-run C (extracted core). The current is averaged over 1 to 3 ms with the
+run CI (extracted core). The current is averaged over 1 to 3 ms with the
 modulator running, and start-up is counted in whole clocks of 62.5 us.
 
 .. list-table::
@@ -517,39 +514,41 @@ modulator running, and start-up is counted in whole clocks of 62.5 us.
      - ss_cold
      - ff_hot
    * - Supply current, VDDA and VDDD
-     - 0.576 uA
-     - 0.543 uA
-     - 0.719 uA
+     - 1.138 uA
+     - 1.078 uA
+     - 1.334 uA
    * - of which VDDA
-     - 0.570 uA
-     - 0.538 uA
-     - 0.616 uA
+     - 1.128 uA
+     - 1.068 uA
+     - 1.205 uA
    * - of which VDDD
-     - 0.006 uA
-     - 0.004 uA
-     - 0.103 uA
+     - 0.010 uA
+     - 0.010 uA
+     - 0.129 uA
    * - Power from the cell
-     - 0.58 uW
-     - 0.49 uW
-     - 0.79 uW
+     - 1.14 uW
+     - 0.97 uW
+     - 1.47 uW
    * - Current into the reference pins, sum of magnitudes
-     - 9.4 nA
-     - 10.6 nA
+     - 9.5 nA
+     - 10.7 nA
      - 8.6 nA
    * - Power-up to settled common modes and running bitstream
-     - 1281 us
-     - 1532 us
-     - 1094 us
+     - 1469 us
+     - 1282 us
+     - 1156 us
 
 The 50 nA bias current and the reference currents come from outside the IP
 and are not counted in the supply current.
 
 The PSRR record is the whole modulator in closed loop at zero input, with
 30 mV of 250 Hz ripple on the cell from 7.0 ms, fitted on its own bits.
-Without mismatch at tt (run P, extracted core) it reads 38.4 dB for the
-first integrator and 37.7 dB for the channel, against 45 dB, but its floor
-is only 27.9 dB, so the figure is not a result (design notes, section
-11.1). Figure 1 shows its sampled integrator states, with the four-clock
+Without mismatch at tt (run P, extracted core) it reads 92.8 dB for the
+first integrator and 51.4 dB for the channel, against 45 dB, with a floor
+of 80.3 dB. Over the nine mismatch samples of run CI the first integrator
+reads 45.9 to 77.5 dB and the channel 37.9 to 57.7 dB, set by the second
+integrator, with floors of 57.4 to 77.3 dB (design notes, section 11.1).
+Figure 1 shows the sampled integrator states of run P, with the four-clock
 bit pattern that the loop settles into at zero input.
 
 .. figure:: images/psrr_record.png
@@ -1190,19 +1189,18 @@ were rerun.
      - 86.3 to 86.5 deg at tt (run B)
    * - First-integrator PSRR
      - 26.1 to 67.2 dB; 15 samples under 45 dB
-     - 18.0 dB worst of 9 closed-loop samples over the corners (run CI)
+     - 45.9 dB worst of 9 closed-loop samples over the corners (run CI)
    * - Channel PSRR
      - 20.3 to 57.2 dB; 24 samples under 45 dB
-     - 15.8 dB worst of 9 closed-loop samples (run CI)
+     - 37.9 dB worst of 9 closed-loop samples (run CI)
    * - Floor of the PSRR record
      - 23.8 to 91.2 dB; 23 floors under 65 dB
-     - 21.2 dB worst of 9 closed-loop samples (run CI)
+     - 57.4 dB worst of 9 closed-loop samples (run CI)
 
 The 30 PSRR samples were not rerun on the extracted core. The schematic's
 samples came from the forced-bit record, whose phase divider slipped in
-simulation (design notes, section 4.26), and the closed-loop records of
-run CI have floors under 37 dB (design notes, section 11.1), so neither
-set is a result.
+simulation (design notes, section 4.26), so they are not a result, and
+the nine closed-loop samples of run CI are too few to stand for the 30.
 
 8.2 Crossings
 -------------
@@ -1556,7 +1554,7 @@ FOM = DR + 10 log(BW / P).
        resonator (section II.1)
      - second order, CIFF, two delaying integrators, resonator Cg and a
        passive summer
-     - With OSR 32 a second-order loop meets the 50 dB SNDR row (50.8 dB at
+     - With OSR 32 a second-order loop meets the 50 dB SNDR row (59.4 dB at
        tt, section 4) with one OTA fewer.
    * - Coefficients
      - a1, a2, a3 and g1 of its Fig. 1, whose values are not in the text
@@ -1613,15 +1611,14 @@ FOM = DR + 10 log(BW / P).
      - Same topology.
    * - SNDR, -4 dB tone at 78.125 Hz
      - 48.19 dB, measured with 64K points
-     - 50.8 dB at tt (run CI, extracted core, 1024 clocks); 53.6 dB at tt
+     - 59.4 dB at tt (run CI, extracted core, 1024 clocks); 53.6 dB at tt
        and 52.6 dB at ff_hot from the model over 65536 clocks with the worst
        mismatch sample's offsets (run CI)
      - Result. The transistor record holds 1024 clocks, and the model's
        65536, the length of the published record.
    * - Power
      - 816 nW at 0.8 V
-     - 1.14 uW at tt (run CI); 0.49 to 0.79 uW over the corners with half
-       the bias current (run C)
+     - 1.14 uW at tt, 0.97 to 1.47 uW over the corners (run CI)
      - The bias and reference currents come from outside and are not
        counted.
    * - Dynamic range

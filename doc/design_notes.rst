@@ -165,6 +165,62 @@ why the 1e-5 runs read more than the 1e-3 runs.
 2. Sign-off run
 ===============
 
+With ph1d held through the chop swap, the dynamic divider, the KLU solver
+(with device bypass in the DC, tone, start-up and supply records) and 32
+settling clocks in the DC records, the clean-clone ``.ci/run`` of commit
+3edede1 took 42 min 11 s of wall time on 8 cores and 203 CPU-minutes of
+user time (12187 s, and 76 s of system time, from ``/usr/bin/time``),
+against 329 CPU-minutes before and the budget of 150. It ended in SIGNOFF
+OPEN for signoff/ponsig.toml, with only ``psrr_channel``, ``psrr_floor``
+and the OTA's planted fault failing, all listed in signoff/pending, and in
+SIGNOFF PASS for the three drawn cells; the ``faults`` check took 961 s of
+wall time, most of it the ``model`` bench at three corners. A run of
+``signoff run signoff/ponsig.toml`` alone in the working tree just before
+took 198 CPU-minutes and 40 min 55 s. The modulator's benches took the
+times in the table below, summed over their runs from the start and end of
+each run's files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds
+   * - ``mod_dc`` (two 288-clock records a run)
+     - 6
+     - 2807
+   * - ``psrr`` (176 clocks, closed loop, with mismatch)
+     - 9
+     - 2152
+   * - ``model``
+     - 3
+     - 1944
+   * - ``mod_tone`` (1088 clocks)
+     - 1
+     - 814
+   * - ``psrr_nominal``
+     - 3
+     - 651
+   * - ``bitlatch_tran``
+     - 3
+     - 593
+   * - ``junction``
+     - 6
+     - 536
+   * - ``clkgen_tran``
+     - 3
+     - 409
+   * - all others
+     - 53
+     - 655
+
+The budget is still missed by a third. The DC records run in ``mod_dc``,
+again in ``model`` and a third time in the ``faults`` check, and they are
+about half of the whole. A shorter PSRR record or bypass in it was not
+tried, because the floors of section 11.1 already miss, and KLU on the
+block benches saved too little to keep (section 1). The budget stays listed
+in signoff/pending.
+
 With the closed-loop PSRR record, the bit latch, the loaded divider, the
 doubled bias and fs/8 chopping, the clean-clone ``.ci/run`` of commit
 b2a59d7 took 1 h 10 min of wall time on 8 cores and 329 CPU-minutes of

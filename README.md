@@ -47,7 +47,7 @@ The first integrator's OTA, CMFB and capacitor array are drawn (section 3),
 and every bench that holds them simulates their extracted netlists, while
 the other blocks are simulated from their schematics. The Source column
 says which. Every figure below was made by the whole sign-off run
-`signoff run signoff/ponsig.toml` in the clean-clone CI of commit b2a59d7.
+`signoff run signoff/ponsig.toml` in the clean-clone CI of commit 3edede1.
 The run also writes them to build/signoff/ponsig/spec/table.md. Rows not
 met, and parts not built yet, are listed in signoff/pending.
 
@@ -57,52 +57,55 @@ the design, with the worst figure over the corners (tt, ss_cold at 0.9 V and
 
 | Row | Limit | Worst figure | Where | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| SNDR in 250 Hz, -4 dBFS 78.125 Hz tone, 1024 clocks | at least 50 dB | 50.8 dB | tt | mod_tone | extracted core | met |
+| SNDR in 250 Hz, -4 dBFS 78.125 Hz tone, 1024 clocks | at least 50 dB | 59.4 dB | tt | mod_tone | extracted core | met |
 | OTA DC gain | at least 38 dB | 52.7 dB | ff_hot | ota_ac | extracted core | met |
 | Integrator loop phase margin | at least 60 deg | 85.3 deg | ff_hot | ota_ac | extracted core | met |
 | CMFB loop phase margin, both integrators, both phases | at least 60 deg | 86.9 deg | ss_cold | cmfb_loop | extracted core | met |
-| First-integrator PSRR at 250 Hz, closed loop at u = 0, three mismatch samples | at least 45 dB | 18.0 dB | ss_cold, sample 2 | psrr | extracted core | missed, pending |
-| Channel PSRR at 250 Hz, both integrators, three mismatch samples | at least 45 dB | 15.8 dB | ss_cold, sample 3 | psrr | extracted core | missed, pending |
-| Floor of the PSRR record, as a rejection | at least 65 dB | 21.2 dB | ss_cold, sample 2 | psrr | extracted core | missed, pending |
-| First-integrator PSRR without mismatch | at least 45 dB | 30.9 dB | ss_cold | psrr_nominal | extracted core | missed, pending |
+| First-integrator PSRR at 250 Hz, closed loop at u = 0, three mismatch samples | at least 45 dB | 45.9 dB | ss_cold, sample 3 | psrr | extracted core | met |
+| Channel PSRR at 250 Hz, both integrators, three mismatch samples | at least 45 dB | 37.9 dB | ff_hot, sample 2 | psrr | extracted core | missed, pending |
+| Floor of the PSRR record, as a rejection | at least 65 dB | 57.4 dB | ss_cold, sample 2 | psrr | extracted core | missed, pending |
+| First-integrator PSRR without mismatch | at least 45 dB | 55.4 dB | ss_cold | psrr_nominal | extracted core | met |
 | Raw OTA offset, worst of 30 samples | at most 10 mV | 7.4 mV | tt, sample 26 | ota_ac | extracted core | met |
 | Input-well junction current over tail current, worst kick | at most 1 % | 0.0021 % | ss_cold, 70 C | junction | extracted core | met |
-| DC mean error at +/- half scale, 256 clocks | at most 2 % FS | 0.78 % FS | ss_cold | mod_dc | extracted core | met |
-| DC mean error with mismatch, three samples | at most 2 % FS | 0.78 % FS | tt, sample 3 | mod_dc | extracted core | met |
+| DC mean error at +/- half scale, 256 clocks | at most 2 % FS | 0.0004 % FS | ss_cold | mod_dc | extracted core | met |
+| DC mean error with mismatch, three samples | at most 2 % FS | 0.0003 % FS | tt, sample 2 | mod_dc | extracted core | met |
 | DOUT changes outside the decision window, DC records | none | 0 | every corner | mod_dc | extracted core | met |
 | DOUT changes outside the decision window, tone record | none | 0 | tt | mod_tone | extracted core | met |
-| Chop slips, every whole-modulator record, and DOUT glitches of the PSRR and model records | none | 0 | every corner and sample | mod_dc, mod_tone, psrr, psrr_nominal, model | extracted core | met |
-| Share of each DAC step unsettled at the end of ph2, closed-loop fit | at most 1 % | 2.53 % | ss_cold | psrr_nominal | extracted core | missed, pending |
-| Bit latch margin to ph2d, after setup and clock-to-output | at least 0 ns | 12.2 ns | ff_hot | bitlatch_tran | schematic | met |
+| Chop slips, every whole-modulator record, and DOUT glitches of the PSRR, model, start-up and supply records | none | 0 | every corner and sample | mod_dc, mod_tone, psrr, psrr_nominal, model, startup, supply | extracted core | met |
+| Share of each DAC step unsettled at the end of ph2, closed-loop fit | at most 1 % | 0.80 % | ss_cold | psrr_nominal | extracted core | met |
+| Bit latch margin to ph2d, after setup and clock-to-output | at least 0 ns | 11.6 ns | ff_hot | bitlatch_tran | schematic | met |
 | Supply current, VDDA and VDDD | at most 2 uA (stretch 1.2 uA) | 1.14 uA | tt | supply | extracted core | met |
-| Power-up to settled common modes and running bitstream | at most 2000 us | 1407 us | ss_cold | startup | extracted core | met |
+| Power-up to settled common modes and running bitstream | at most 2000 us | 1469 us | tt | startup | extracted core | met |
 | Peak bootstrapped gate | at most 1.8 V | 1.779 V | ff_hot | bootswitch_tran | schematic | met |
 | Largest voltage across a bootstrap device | at most 1.8 V | 1.780 V | ff_hot | bootswitch_tran | schematic | met |
 | Bootstrapped gate drive at 0.75 V input | at least 0.86 V | 0.865 V | ss_cold | bootswitch_tran | schematic | met |
 | Input sampling error at the end of ph1d | at most 0.1 % | 0.0012 % | ff_hot | bootswitch_tran | schematic | met |
 | Input switch leakage | at most 16 pA | 2.8 pA | ff_hot | bootswitch_tran | schematic | met |
-| Clock non-overlap | at least 20 ns | 37 ns | ff_hot | clkgen_tran | schematic | met |
+| Clock non-overlap | at least 20 ns | 35 ns | ff_hot | clkgen_tran | schematic | met |
 | Comparator sign at +/- 1 mV | correct | correct | every corner | comparator_tran | schematic | met |
 | Peak SNDR in 250 Hz, -4 dBFS tone, 65536 clocks | at least 50 dB | 52.6 dB | ff_hot | model | model | met |
 | Same, stretch at tt | at least 58 dB | 53.6 dB | tt | model | model | missed, pending |
-| Model against transistors, corrected DC means at +/- half scale | at most 2 % FS | 0.326 % FS | ff_hot | model | model and extracted core | met |
+| Model against transistors, corrected DC means at +/- half scale | at most 2 % FS | 0.122 % FS | ss_cold | model | model and extracted core | met |
 | Sinc3 output words against a direct convolution, unknown outputs after reset | none | 0 of 2752 | no corner | sinc3_sim | RTL | met |
 | Sinc3 worst slack, slow and fast Liberty corners | at least 0 ns | 0.70 ns, 0.16 ns | ss 100 C, ff -40 C | sinc3_flow | routed sky130hd | met |
 | Sinc3 routing violations | none | 0 | no corner | sinc3_flow | routed sky130hd | met |
 
 The PSRR rows are read in closed loop at zero input on the loop's own bits,
-with the choppers swapping every fourth clock. Every floor of these records
-lies under 37 dB, so none of their figures is a result yet; the design
-notes (section 11) give the attempts and what limits the fit. The CI run's
-time is in the design notes (section 2); it is over the CPU budget of 150
-minutes, which stays listed in signoff/pending. The planted fault of the
-OTA's cascode gates changes only the schematic, so with the OTA drawn it is
-no longer caught and is listed in signoff/pending, while the layout's
-planted fault is caught by LVS, the model's (a Ci2 unit left out) by
-`sndr_model` and the sinc3's (a comb with the wrong delay) by its bench. At
-the four corner crossings (design notes, section 6, on the schematic)
-three bootstrap rows are missed, and a clamped boost was tried without
-success (design notes, section 11.6). The model's dynamic range is 58.0 dB and its peak
+with the choppers swapping every fourth clock and ph1d held in each
+swapping clock until the new chopper set conducts (design notes, section
+11.8). The first integrator meets 45 dB with mismatch at every corner; the
+channel and the floor of the record are still missed at some samples, set
+by the second integrator, and stay listed in signoff/pending with the
+attempts in the design notes (section 11). The CI run's time is in the
+design notes (section 2); it is over the CPU budget of 150 minutes, which
+stays listed in signoff/pending. The planted fault of the OTA's cascode
+gates changes only the schematic, so with the OTA drawn it is no longer
+caught and is listed in signoff/pending, while the layout's planted fault
+is caught by LVS, the model's (a Ci2 unit left out) by `sndr_model` and the
+sinc3's (a comb with the wrong delay) by its bench. At the four corner
+crossings (design notes, section 6, on the schematic) three bootstrap rows
+are missed, and a clamped boost was tried without success (design notes,
+section 11.6). The model's dynamic range is 58.0 dB and its peak
 SNDR 53.2 dB at -6 dBFS at ff_hot (`make sweep`, on the cells of commit
 7e73d91 at fs/2). The PSRR and mismatch figures are fixed-seed samples of
 the kit's mismatch models. The unchopped AC PSRR of the first integrator
@@ -119,7 +122,7 @@ writes their GDS to build/layout/. The same OTA and CMFB serve the second
 integrator. Each cell is signed off alone by its own configuration, which
 checks DRC in Magic and KLayout, LVS and one row on its extracted netlist
 at tt, ss_cold and ff_hot. The table below is from the clean-clone CI run
-of commit b2a59d7.
+of commit 3edede1.
 
 | Cell | Configuration | Area | Row on the extracted cell | Worst figure | Verdict |
 |---|---|---|---|---|---|
@@ -151,8 +154,8 @@ Two commands do all set-up:
 
 | Command | What it does |
 |---|---|
-| `make run` | Installs the Python packages, builds the layouts and the OTA's merged extraction, then runs the whole modulator at tt with the -4 dBFS tone and prints its figures (about 25 minutes of one core, 1505 s in the clean-clone CI of commit b2a59d7). |
-| `make test` | Installs the Python packages, builds the layouts and the OTA's merged extraction, runs the script tests, then runs `signoff run` whole on each configuration in signoff/ (70 minutes on 8 cores and 329 CPU-minutes in the clean-clone CI of commit b2a59d7). |
+| `make run` | Installs the Python packages, builds the layouts and the OTA's merged extraction, then runs the whole modulator at tt with the -4 dBFS tone and prints its figures (about 14 minutes of one core, 814 s in the clean-clone CI of commit 3edede1). |
+| `make test` | Installs the Python packages, builds the layouts and the OTA's merged extraction, runs the script tests, then runs `signoff run` whole on each configuration in signoff/ (42 minutes on 8 cores and 203 CPU-minutes in the clean-clone CI of commit 3edede1). |
 
 `make layout` writes the GDS of the drawn cells, `make extract` adds the
 OTA's merged extraction that the modulator's benches simulate, and

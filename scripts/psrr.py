@@ -89,14 +89,18 @@ def tone_fit(values, phase):
 
 
 def repeats(columns, name):
-    """True when a column lies in the span of the other columns."""
-    others = np.column_stack([values for other, values in columns.items()
-                              if other != name])
-    others = others / np.linalg.norm(others, axis=0)
+    """True when a column lies in the span of the other columns.
+
+    Zero columns are left out of the span, so that the regression can still
+    refuse them by name."""
     column = columns[name]
     norm = np.linalg.norm(column)
     if norm == 0.0:
         return True
+    others = [values / np.linalg.norm(values)
+              for other, values in columns.items()
+              if other != name and np.linalg.norm(values) > 0.0]
+    others = np.column_stack(others)
     fit = np.linalg.lstsq(others, column / norm, rcond=None)[0]
     return np.linalg.norm(others @ fit - column / norm) < 1e-9
 
@@ -154,7 +158,8 @@ def measure(name, start, periods=1, vdd=None):
     chop = bitstream.sample_chop(waveform, times, vdd, path)
 
     n = np.arange(1, clocks + 1)
-    swap = (chop[n + 1] != chop[n]).astype(float)
+    step = 0.5 * (chop[n + 1] - chop[n])
+    swap = np.abs(step)
     phase = 2.0 * np.pi * RIPPLE_HZ * (times[n + 1] - start)
     ripple_on = n > QUIET
     # At each swap an integrator steps by a share of its own state, from the
@@ -167,9 +172,9 @@ def measure(name, start, periods=1, vdd=None):
         "y2":         y2[n],
         "chop":       chop[n + 1],
         "chop_bit":   chop[n + 1] * v[n + 1],
-        "chop_step":  0.5 * (chop[n + 1] - chop[n]),
+        "chop_step":  step,
         "swap_bit":   swap * v[n],
-        "swap_turn":  0.5 * (chop[n + 1] - chop[n]) * v[n],
+        "swap_turn":  step * v[n],
         "swap_y1":    swap * y1[n],
         "swap_y2":    swap * y2[n],
         "constant":   np.ones(clocks),

@@ -2136,6 +2136,13 @@ records by -8 to +17 dB, so they were left out.
 The output chopper was also moved into the OTA, at the sources of the
 cascodes, and the OTA redrawn (section 11.10). It was not kept.
 
+A sign-off run in the working tree on the final cells refused two fits,
+tt sample 1 and ss_cold without mismatch (condition numbers 1.5e17 and
+7.6e16), because their bits held the same value through every swap, so the
+swap's bit columns repeated the chop step. Such a column is now left out
+(section 11), and those records read 65.6 and 55.4 dB; the clean-clone CI
+ran with that script.
+
 11.2 Chop rate
 --------------
 

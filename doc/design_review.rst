@@ -205,8 +205,9 @@ the figures of those runs are in the design notes, section 11.
      - ``psrr``, ``psrr_channel``, ``psrr_floor`` and ``psrr_systematic``
        on the closed-loop record. At fs/2 the loop's own bits locked
        purely at every corner, so no fit could be made, and the clkgen now
-       divides by eight. The rows are still missed and stay in
-       signoff/pending.
+       divides by eight. In the clean-clone CI of commit 3edede1,
+       ``psrr`` and ``psrr_systematic`` are met, and ``psrr_channel`` and
+       ``psrr_floor`` are still missed and stay in signoff/pending.
    * - D2
      - Latch nodes of a few fF flip in one accepted step.
      - High

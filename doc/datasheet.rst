@@ -143,7 +143,9 @@ differential, and u = (INP - INN) / (VREFP - VREFN).
    * - DOUT
      - digital
      - output
-     - VDDD logic, valid from the falling CLK edge to the next
+     - VDDD logic; changes after each falling CLK edge, before ph2d
+       rises (section 5.6), and holds until the next falling edge;
+       sample it on the rising CLK edge
      - 0 V
      - VDDD
      - 100 fF load

@@ -190,7 +190,7 @@ that every testbench uses.
 | VREFP, VREFN, VCM | 0.75 V, 0.25 V, 0.50 V | 1 kOhm |
 | IBIAS | 50 nA into the chip | current source, 100 MOhm in parallel |
 | CLK | 16 kHz, 50 % duty, 20 ns edges | 1 kOhm |
-| DOUT | VDDD logic, valid from the falling CLK edge to the next | 100 fF load |
+| DOUT | VDDD logic; changes after each falling CLK edge, before ph2d rises, and holds until the next falling edge; sample it on the rising CLK edge | 100 fF load |
 
 Full scale is VREFP - VREFN = 0.5 V differential, and u = (INP - INN) /
 (VREFP - VREFN).

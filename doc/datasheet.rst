@@ -1369,6 +1369,9 @@ the second OTA's offset: at each chop swap its output steps by (1 + cp2)
 2 Vos, where cp2 = 2.1 to 2.7 is the OTA's input capacitance over Ci2, and
 the summer weights y2 by 8. Without offsets the model reads 58.3 dB at tt.
 The stretch row is missed and listed in signoff/pending.
+The specification's row ``model_agreement`` is read from the ``mod_dc``
+bench, which does not print the comparison yet, so that row is listed in
+signoff/pending; the figures above are the ``model`` bench's.
 
 10.1 SNDR against level
 -----------------------

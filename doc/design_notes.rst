@@ -214,11 +214,20 @@ each run's files.
      - 53
      - 655
 
-The budget is still missed by a third. The DC records run in ``mod_dc``,
-again in ``model`` and a third time in the ``faults`` check, and they are
-about half of the whole. A shorter PSRR record or bypass in it was not
-tried, because the floors of section 11.1 already miss, and KLU on the
-block benches saved too little to keep (section 1). The budget stays listed
+The clean-clone ``.ci/run`` of commit bc9545a, whose circuits, benches and
+sign-off configuration are those of 3edede1, took 1 h 22 min 12 s of wall
+time on 8 cores and 393 CPU-minutes of user time (23590 s, and 130 s of
+system time, from ``/usr/bin/time``), with the same verdicts; its ``spec``
+check took 2889 s and its ``faults`` check 1959 s of wall time. Why it took
+nearly twice the time of the 3edede1 run was not looked into, and its
+per-bench times were not summed; the table above is the 3edede1 run's.
+
+The budget is missed in both runs, by a third in the 3edede1 run. The DC
+records run in ``mod_dc``, again in ``model`` and a third time in the
+``faults`` check, and they are about half of the whole. A shorter PSRR
+record or bypass in it was not tried, because the floors of section 11.1
+already miss, and KLU on the block benches saved too little to keep
+(section 1). The budget stays listed
 in signoff/pending.
 
 With the closed-loop PSRR record, the bit latch, the loaded divider, the

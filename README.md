@@ -85,7 +85,7 @@ the design, with the worst figure over the corners (tt, ss_cold at 0.9 V and
 | Comparator sign at +/- 1 mV | correct | correct | every corner | comparator_tran | schematic | met |
 | Peak SNDR in 250 Hz, -4 dBFS tone, 65536 clocks | at least 50 dB | 52.6 dB | ff_hot | model | model | met |
 | Same, stretch at tt | at least 58 dB | 53.6 dB | tt | model | model | missed, pending |
-| Model against transistors, corrected DC means at +/- half scale | at most 2 % FS | 0.122 % FS | ss_cold | model | model and extracted core | met |
+| Model against transistors, corrected DC means at +/- half scale | at most 2 % FS | 0.122 % FS | ss_cold | model | model and extracted core | met in the model bench; pending, as the locked row reads mod_dc, which does not print it yet |
 | Sinc3 output words against a direct convolution, unknown outputs after reset | none | 0 of 2752 | no corner | sinc3_sim | RTL | met |
 | Sinc3 worst slack, slow and fast Liberty corners | at least 0 ns | 0.70 ns, 0.16 ns | ss 100 C, ff -40 C | sinc3_flow | routed sky130hd | met |
 | Sinc3 routing violations | none | 0 | no corner | sinc3_flow | routed sky130hd | met |

@@ -220,9 +220,15 @@ time on 8 cores and 393 CPU-minutes of user time (23590 s, and 130 s of
 system time, from ``/usr/bin/time``), with the same verdicts; its ``spec``
 check took 2889 s and its ``faults`` check 1959 s of wall time. Why it took
 nearly twice the time of the 3edede1 run was not looked into, and its
-per-bench times were not summed; the table above is the 3edede1 run's.
+per-bench times were not summed; the table above is the 3edede1 run's. The
+clean-clone ``.ci/run`` of commit ea12e6e, the same design with the locked
+limits that read ``model_agreement`` from ``mod_dc``, run beside the lock,
+took 1 h 15 min 21 s and 345 CPU-minutes (20721 s of user time, and 118 s
+of system time); its ``spec`` check took 2572 s and its ``faults`` check
+1875 s, and it ended in SIGNOFF OPEN with ``model_agreement`` failing as
+well, as listed in signoff/pending.
 
-The budget is missed in both runs, by a third in the 3edede1 run. The DC
+The budget is missed in every run, by a third in the 3edede1 run. The DC
 records run in ``mod_dc``, again in ``model`` and a third time in the
 ``faults`` check, and they are about half of the whole. A shorter PSRR
 record or bypass in it was not tried, because the floors of section 11.1
